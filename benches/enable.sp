@@ -2,14 +2,28 @@ settling of the output after EN returns high from a 10 us low pulse, supply up
 .include ../spice/bandgap.spice
 
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 {vdd} 150u {vdd} 150.01u 0 160u 0 160.01u {vdd})
-vhi hi 0 {vdd}
-xbg vdd 0 en hi 0 0 0 0 0 hi 0 0 0 0 0 vref vbe bandgap
+* enable from logic through 20 kohm with 20 ns edges
+ven en_drive 0 pwl(0 {vdd} 150u {vdd} 150.02u 0 160u 0 160.02u {vdd})
+ren en_drive en 20k
+* codes at 32 from logic through its output resistance
+rslope5 vdd slope5 10k
+rslope4 0 slope4 10k
+rslope3 0 slope3 10k
+rslope2 0 slope2 10k
+rslope1 0 slope1 10k
+rslope0 0 slope0 10k
+rmag5 vdd mag5 10k
+rmag4 0 mag4 10k
+rmag3 0 mag3 10k
+rmag2 0 mag2 10k
+rmag1 0 mag1 10k
+rmag0 0 mag0 10k
+xbg vdd 0 en slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 mag0 vref vbe bandgap
 cload vref 0 10p
 
 .control
 set wr_singlescale
-tran 0.1u 350u
+tran 0.1u 370u
 wrdata enable.txt v(vref) v(en)
 .endc
 .end

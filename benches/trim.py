@@ -43,9 +43,14 @@ def code_levels(name, code, vdd):
     return {f"{name}[{bit}]": vdd if (code >> bit) & 1 else 0.0 for bit in BITS}
 
 
+# the tester drives each pin through its own 10 kohm
 def code_lines(slope, mag, vdd):
     levels = code_levels("SLOPE", slope, vdd) | code_levels("MAG", mag, vdd)
-    return [f"v{net(port)} {net(port)} 0 {level}" for port, level in levels.items()]
+    lines = []
+    for port, level in levels.items():
+        pin = net(port)
+        lines += [f"v{pin} {pin}_drive 0 {level}", f"r{pin} {pin}_drive {pin} 10k"]
+    return lines
 
 
 def alter_lines(slope, mag, vdd):
@@ -80,7 +85,8 @@ class Bench:
             f".include {self.netlist}",
             f".include {TOP}",
             f"vvdd vdd 0 {self.vdd}",
-            f"ven en 0 {self.vdd}",
+            f"ven en_drive 0 {self.vdd}",
+            "ren en_drive en 10k",
             *code_lines(procedure.NOMINAL_CODE, procedure.NOMINAL_CODE, self.vdd),
             "* test-pin load of the trim equipment",
             "rvbe vbe 0 1g",

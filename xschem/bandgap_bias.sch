@@ -113,21 +113,21 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MIP2 W=1 L=0.15 nf=1 mult=1 ad
 C {lab_pin.sym} 580 -200 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 620 -230 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 620 -200 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 620 -170 0 1 {name=l63 lab=en}
+C {lab_pin.sym} 620 -170 0 1 {name=l63 lab=en_buf}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MIN2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l64 lab=enb}
-C {lab_pin.sym} 620 -130 0 1 {name=l65 lab=en}
+C {lab_pin.sym} 620 -130 0 1 {name=l65 lab=en_buf}
 C {lab_pin.sym} 620 -100 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 620 -70 0 1 {name=l67 lab=VSS}
 
 T {disabled: pfet gates to VDD, nfet gates and ve1 to VSS; W=1 L=0.5 switches, off and little leakage while enabled} 800 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MD1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=en}
+C {lab_pin.sym} 780 -200 0 0 {name=l68 lab=en_buf}
 C {lab_pin.sym} 820 -230 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 820 -170 0 1 {name=l71 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -200 0 0 {name=l72 lab=en}
+C {lab_pin.sym} 980 -200 0 0 {name=l72 lab=en_buf}
 C {lab_pin.sym} 1020 -230 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 1020 -170 0 1 {name=l75 lab=vcp}

@@ -1,0 +1,3 @@
+.subckt broken a b
+zunknown a b 1k
+.ends
