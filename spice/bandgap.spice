@@ -3,7 +3,8 @@
 .subckt bandgap VDD VSS EN SLOPE[5] SLOPE[4] SLOPE[3] SLOPE[2] SLOPE[1] SLOPE[0]
 + MAG[5] MAG[4] MAG[3] MAG[2] MAG[1] MAG[0] VREF VBE
 
-xbias VDD VSS EN vbn vbp vcn vcp enb gp g1 g2 VBE bandgap_bias
+* vcp and vcn bias the amplifiers, vcp_core and vcn_core the core's cascodes from their own replica
+xbias VDD VSS EN vbn vbp vcn vcp enb vcp_core vcn_core gp g1 g2 VBE bandgap_bias
 
 * ptat loop: vn follows the emitter of Q1
 xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=500 wcap=36
@@ -22,7 +23,7 @@ iloop_ctat1 VSS g1_amp 0
 vloop_ctat2 g2_amp g2 0
 iloop_ctat2 VSS g2_amp 0
 
-xcore VDD VSS gp g1 g2 vcp vcn VBE vn r1 ve2 r2_drive r2_base iout bandgap_core
+xcore VDD VSS gp g1 g2 vcp_core vcn_core VBE vn r1 ve2 r2_drive r2_base iout bandgap_core
 
 xtrim VDD VSS SLOPE[5] SLOPE[4] SLOPE[3] SLOPE[2] SLOPE[1] SLOPE[0]
 + MAG[5] MAG[4] MAG[3] MAG[2] MAG[1] MAG[0]

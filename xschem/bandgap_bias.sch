@@ -13,6 +13,8 @@ C {opin.sym} -300 -340 0 0 {name=p5 lab=vbp}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=vcn}
 C {opin.sym} -300 -260 0 0 {name=p7 lab=vcp}
 C {opin.sym} -300 -220 0 0 {name=p8 lab=enb}
+C {opin.sym} -300 -20 0 0 {name=p13 lab=vcp_core}
+C {opin.sym} -300 20 0 0 {name=p14 lab=vcn_core}
 C {iopin.sym} -400 -180 0 0 {name=p9 lab=gp}
 C {iopin.sym} -400 -140 0 0 {name=p10 lab=g1}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=g2}
@@ -148,10 +150,10 @@ C {lab_pin.sym} 1220 -100 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 1220 -70 0 1 {name=l87 lab=VSS}
 
 T {start-up of the PTAT loop: a gp replica senses core current, the kick (one 0.5 uA unit through a W=1 L=0.5 switch) feeds Q1 until it does} 0 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MS1 W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one core mirror unit, about 1.2 uA when running} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MS1[6:0] W=30 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {seven core gp units over the 12 units of R of the core's Q0 leg: the Q0 leg's current, IP/2, about 1.3 uA when running} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 200 0 0 {name=l88 lab=gp}
-C {lab_pin.sym} 20 170 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 20 170 0 1 {name=l89 lab=ssen}
 C {lab_pin.sym} 20 200 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 20 230 0 1 {name=l91 lab=sen}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MS2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,3 +177,71 @@ C {capa.sym} 600 250 0 0 {name=C1 value=10f m=1}
 T {estimated wire load} 620 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 220 0 1 {name=l104 lab=sen}
 C {lab_pin.sym} 600 280 0 1 {name=l105 lab=VSS}
+T {the Q0 leg's network: 2 strings of 24 units} 900 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=RSENA[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 220 0 1 {name=ls1 lab=VDD,rsena[22:0]}
+C {lab_pin.sym} 900 280 0 1 {name=ls2 lab=rsena[22:0],ssen}
+C {lab_pin.sym} 880 250 0 0 {name=ls3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 250 0 0 {name=RSENB[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 220 0 1 {name=ls4 lab=VDD,rsenb[22:0]}
+C {lab_pin.sym} 1000 280 0 1 {name=ls5 lab=rsenb[22:0],ssen}
+C {lab_pin.sym} 980 250 0 0 {name=ls6 lab=VSS}
+T {core pfet cascodes: a replica of one degenerated leg, one 0.5 uA unit through 28 units of R, a mirror device and a cascode unit; vcp_core is the gate of both} 0 500 0 0 0.25 0.25 {}
+T {28 units of R (0.14 V) stand for the legs' 0.10 to 0.15 V drop; the mirror replica W=10 L=10 runs at six times the core's current density,} 0 530 0 0 0.2 0.2 {}
+T {so each core mirror keeps about 0.2 V of Vsd at ss, -40 C and its cascode at least 0.3 V below r2_drive at code 0} 0 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RRP[27:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 620 0 1 {name=lb1 lab=VDD,rrp[26:0]}
+C {lab_pin.sym} 0 680 0 1 {name=lb2 lab=rrp[26:0],rps}
+C {lab_pin.sym} -20 650 0 0 {name=lb3 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 650 0 0 {name=MRP W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 650 0 0 {name=lb4 lab=vcp_core}
+C {lab_pin.sym} 220 620 0 1 {name=lb5 lab=rps}
+C {lab_pin.sym} 220 650 0 1 {name=lb6 lab=VDD}
+C {lab_pin.sym} 220 680 0 1 {name=lb7 lab=rpd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=MRPC W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 750 0 0 {name=lb8 lab=vcp_core}
+C {lab_pin.sym} 220 720 0 1 {name=lb9 lab=rpd}
+C {lab_pin.sym} 220 750 0 1 {name=lb10 lab=VDD}
+C {lab_pin.sym} 220 780 0 1 {name=lb11 lab=vcp_core}
+T {the cascode unit of the core's CTAT legs} 240 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 850 0 0 {name=MNR W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 850 0 0 {name=lb12 lab=vbn}
+C {lab_pin.sym} 220 820 0 1 {name=lb13 lab=vcp_core}
+C {lab_pin.sym} 220 850 0 1 {name=lb14 lab=VSS}
+C {lab_pin.sym} 220 880 0 1 {name=lb15 lab=VSS}
+T {0.5 uA unit} 240 830 0 0 0.2 0.2 {}
+T {core sink cascodes: one 0.5 uA unit through a cascode unit, a mirror replica W=2 L=10 and 40 units of R (0.2 V) to VSS; vcn_core is the gate of both} 800 500 0 0 0.25 0.25 {}
+T {40 units stand for the sink's 0.17 to 0.21 V, so its mirrors keep more than 0.1 V of Vds at -40 C and its cascodes 0.2 V below iout at 125 C} 800 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MPR W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 650 0 0 {name=lb16 lab=vbp}
+C {lab_pin.sym} 820 620 0 1 {name=lb17 lab=VDD}
+C {lab_pin.sym} 820 650 0 1 {name=lb18 lab=VDD}
+C {lab_pin.sym} 820 680 0 1 {name=lb19 lab=vcn_core}
+T {0.5 uA unit} 840 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MRNC W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 750 0 0 {name=lb20 lab=vcn_core}
+C {lab_pin.sym} 820 720 0 1 {name=lb21 lab=vcn_core}
+C {lab_pin.sym} 820 750 0 1 {name=lb22 lab=VSS}
+C {lab_pin.sym} 820 780 0 1 {name=lb23 lab=rnd}
+T {the sink's cascode unit} 840 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=MRN W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 850 0 0 {name=lb24 lab=vcn_core}
+C {lab_pin.sym} 820 820 0 1 {name=lb25 lab=rnd}
+C {lab_pin.sym} 820 850 0 1 {name=lb26 lab=VSS}
+C {lab_pin.sym} 820 880 0 1 {name=lb27 lab=rns}
+C {sky130_fd_pr/res_high_po.sym} 1000 950 0 0 {name=RRN[39:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 920 0 1 {name=lb28 lab=rns,rrn[38:0]}
+C {lab_pin.sym} 1000 980 0 1 {name=lb29 lab=rrn[38:0],VSS}
+C {lab_pin.sym} 980 950 0 0 {name=lb30 lab=VSS}
+T {disabled: vcp_core to VDD, vcn_core to VSS, W=1 L=0.5 as the other switches} 1600 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MD6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 650 0 0 {name=lb31 lab=en_buf}
+C {lab_pin.sym} 1620 620 0 1 {name=lb32 lab=VDD}
+C {lab_pin.sym} 1620 650 0 1 {name=lb33 lab=VDD}
+C {lab_pin.sym} 1620 680 0 1 {name=lb34 lab=vcp_core}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 650 0 0 {name=MD7 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 650 0 0 {name=lb35 lab=enb}
+C {lab_pin.sym} 1820 620 0 1 {name=lb36 lab=vcn_core}
+C {lab_pin.sym} 1820 650 0 1 {name=lb37 lab=VSS}
+C {lab_pin.sym} 1820 680 0 1 {name=lb38 lab=VSS}
+

@@ -4,165 +4,324 @@ K {}
 V {}
 S {}
 E {}
-T {Q1 and Q2 are 4 units, Q0 is 32: delta Vbe = VT ln 16 at k = 2} 0 -700 0 0 0.3 0.3 {}
-T {every pfet mirror unit is W=12 L=8 (0.75 to 1.2 uA, Vsg near 1.15 V at tt) with a W=24 L=1 cascode on vcp} 0 -660 0 0 0.3 0.3 {}
-T {mirror units match in W, L and current density, so each ratio is a count of units} 0 -620 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -420 0 0 {name=p3 lab=gp}
-C {ipin.sym} -400 -380 0 0 {name=p4 lab=g1}
-C {ipin.sym} -400 -340 0 0 {name=p5 lab=g2}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=vcp}
-C {ipin.sym} -400 -260 0 0 {name=p7 lab=vcn}
-C {iopin.sym} -400 -220 0 0 {name=p8 lab=ve1}
-C {iopin.sym} -400 -180 0 0 {name=p9 lab=vn}
-C {iopin.sym} -400 -140 0 0 {name=p10 lab=r1}
-C {iopin.sym} -400 -100 0 0 {name=p11 lab=ve2}
-C {iopin.sym} -400 -60 0 0 {name=p12 lab=r2_drive}
-C {iopin.sym} -400 -20 0 0 {name=p13 lab=r2_base}
-C {iopin.sym} -400 20 0 0 {name=p14 lab=iout}
-
-T {IP into Q1, two units} 0 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1[1:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=gp}
-C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=dq1}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MC1[1:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=vcp}
-C {lab_pin.sym} 20 -330 0 1 {name=l6 lab=dq1}
-C {lab_pin.sym} 20 -300 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 20 -270 0 1 {name=l8 lab=ve1}
-
-T {IP / 2 into R0 and Q0, one unit} 200 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP0 W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=gp}
-C {lab_pin.sym} 220 -430 0 1 {name=l10 lab=VDD}
-C {lab_pin.sym} 220 -400 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 220 -370 0 1 {name=l12 lab=dq0}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MC0 W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -300 0 0 {name=l13 lab=vcp}
-C {lab_pin.sym} 220 -330 0 1 {name=l14 lab=dq0}
-C {lab_pin.sym} 220 -300 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 220 -270 0 1 {name=l16 lab=vn}
-
-T {IP into Q2, two units} 400 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP2[1:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -400 0 0 {name=l17 lab=gp}
-C {lab_pin.sym} 420 -430 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 420 -400 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 420 -370 0 1 {name=l20 lab=dq2p}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MC2[1:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l21 lab=vcp}
-C {lab_pin.sym} 420 -330 0 1 {name=l22 lab=dq2p}
-C {lab_pin.sym} 420 -300 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 420 -270 0 1 {name=l24 lab=ve2}
-
-T {n m IP into the output, W sets m (about 0.13) for near zero slope at code 32} 600 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPM W=11.3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -400 0 0 {name=l25 lab=gp}
-C {lab_pin.sym} 620 -430 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 620 -400 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 620 -370 0 1 {name=l28 lab=dpm}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MCM W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -300 0 0 {name=l29 lab=vcp}
-C {lab_pin.sym} 620 -330 0 1 {name=l30 lab=dpm}
-C {lab_pin.sym} 620 -300 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 620 -270 0 1 {name=l32 lab=iout}
-
-T {I1 into R1, three units} 800 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MG1R[2:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l33 lab=g1}
-C {lab_pin.sym} 820 -430 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 820 -400 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 820 -370 0 1 {name=l36 lab=dr1}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MC1R[2:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l37 lab=vcp}
-C {lab_pin.sym} 820 -330 0 1 {name=l38 lab=dr1}
-C {lab_pin.sym} 820 -300 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 820 -270 0 1 {name=l40 lab=r1}
-
-T {I1 into Q2, three units} 1000 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MG1Q[2:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -400 0 0 {name=l41 lab=g1}
-C {lab_pin.sym} 1020 -430 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 1020 -400 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1020 -370 0 1 {name=l44 lab=dq2i}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MC1Q[2:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -300 0 0 {name=l45 lab=vcp}
-C {lab_pin.sym} 1020 -330 0 1 {name=l46 lab=dq2i}
-C {lab_pin.sym} 1020 -300 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1020 -270 0 1 {name=l48 lab=ve2}
-
-T {n I1 into the output, ten units and a W=3 device (n near 41/12)} 1200 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MG1O[9:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -400 0 0 {name=l49 lab=g1}
-C {lab_pin.sym} 1220 -430 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1220 -400 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 1220 -370 0 1 {name=l52 lab=dio}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MC1O[10:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -300 0 0 {name=l53 lab=vcp}
-C {lab_pin.sym} 1220 -330 0 1 {name=l54 lab=dio}
-C {lab_pin.sym} 1220 -300 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 1220 -270 0 1 {name=l56 lab=iout}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MG1OX W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -400 0 0 {name=l123 lab=g1}
-C {lab_pin.sym} 1320 -430 0 1 {name=l124 lab=VDD}
-C {lab_pin.sym} 1320 -400 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 1320 -370 0 1 {name=l126 lab=dio}
-
-T {I2 into R2, two units} 1400 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MG2R[1:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -400 0 0 {name=l57 lab=g2}
-C {lab_pin.sym} 1420 -430 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 1420 -400 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 1420 -370 0 1 {name=l60 lab=dr2}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MC2R[1:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 -300 0 0 {name=l61 lab=vcp}
-C {lab_pin.sym} 1420 -330 0 1 {name=l62 lab=dr2}
-C {lab_pin.sym} 1420 -300 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 1420 -270 0 1 {name=l64 lab=r2_drive}
-
-T {I2 copy into the sink, two units} 1600 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MG2S[1:0] W=12 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -400 0 0 {name=l65 lab=g2}
-C {lab_pin.sym} 1620 -430 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 1620 -400 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1620 -370 0 1 {name=l68 lab=ds2}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MC2S[1:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -300 0 0 {name=l69 lab=vcp}
-C {lab_pin.sym} 1620 -330 0 1 {name=l70 lab=ds2}
-C {lab_pin.sym} 1620 -300 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1620 -270 0 1 {name=l72 lab=nd}
-
-T {sink of n I2: three diode units, ten output units and one narrow device, W=8 L=8 at 0.64 uA each, cascodes W=16 L=1 on vcn} 1600 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MNC[2:0] W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -100 0 0 {name=l73 lab=vcn}
-C {lab_pin.sym} 1620 -130 0 1 {name=l74 lab=nd}
-C {lab_pin.sym} 1620 -100 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1620 -70 0 1 {name=l76 lab=ns}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN[2:0] W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l77 lab=nd}
-C {lab_pin.sym} 1620 -30 0 1 {name=l78 lab=ns}
-C {lab_pin.sym} 1620 0 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1620 30 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MNCO[10:0] W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 -100 0 0 {name=l81 lab=vcn}
-C {lab_pin.sym} 1820 -130 0 1 {name=l82 lab=iout}
-C {lab_pin.sym} 1820 -100 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1820 -70 0 1 {name=l84 lab=nso}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNO[9:0] W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 0 0 0 {name=l85 lab=nd}
-C {lab_pin.sym} 1820 -30 0 1 {name=l86 lab=nso}
-C {lab_pin.sym} 1820 0 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1820 30 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNOX W=2.9 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {eleventh sink device: its width sets n I2 against n I1 (W=2.9, not a unit fraction, because narrow devices carry less), so that VREF is 0.6 V at code 32 with m near zero slope} 2040 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 0 0 0 {name=l119 lab=nd}
-C {lab_pin.sym} 2020 -30 0 1 {name=l120 lab=nso}
-C {lab_pin.sym} 2020 0 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 2020 30 0 1 {name=l122 lab=VSS}
-
+T {Q1 and Q2 are 4 units, Q0 is 32: delta Vbe = VT ln 16 at k = 2} 0 -1500 0 0 0.3 0.3 {}
+T {each copy group is a set of legs of one unit device that share a gate; each leg ties its sources to its own network of res_high_po units (W=1.41 L=42), with a conductance in the ratio of its unit count} 0 -1460 0 0 0.3 0.3 {}
+T {every mirror unit has its own cascode unit, so all legs of a group run at one current density and drain voltage; the cascodes are biased from their replica in bandgap_bias} 0 -1420 0 0 0.3 0.3 {}
+T {pfet wells are on VDD: the body effect of the degenerated units is counted in the headroom and adds to their degeneration} 0 -1380 0 0 0.3 0.3 {}
+T {sizes are set for at most 0.1% sigma per copy at 27 C: sigma = sigma(Vt) / (Id/gm + I Rs) with the networks' own mismatch added} 0 -1340 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -1300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -1260 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -600 -1220 0 0 {name=p3 lab=gp}
+C {ipin.sym} -600 -1180 0 0 {name=p4 lab=g1}
+C {ipin.sym} -600 -1140 0 0 {name=p5 lab=g2}
+C {ipin.sym} -600 -1100 0 0 {name=p6 lab=vcp}
+C {ipin.sym} -600 -1060 0 0 {name=p7 lab=vcn}
+C {iopin.sym} -600 -1020 0 0 {name=p8 lab=ve1}
+C {iopin.sym} -600 -980 0 0 {name=p9 lab=vn}
+C {iopin.sym} -600 -940 0 0 {name=p10 lab=r1}
+C {iopin.sym} -600 -900 0 0 {name=p11 lab=ve2}
+C {iopin.sym} -600 -860 0 0 {name=p12 lab=r2_drive}
+C {iopin.sym} -600 -820 0 0 {name=p13 lab=r2_base}
+C {iopin.sym} -600 -780 0 0 {name=p14 lab=iout}
+T {IP into Q1, 14 units} 0 -1300 0 0 0.25 0.25 {}
+T {unit W=30 L=10 (300 um2) at IP/14, about 0.18 uA: Id/gm 58 mV} 0 -1270 0 0 0.18 0.18 {}
+T {3 strings of 18 (6 units): I Rs 0.15 V at tt, 0.12 V at ss, -40 C} 0 -1248 0 0 0.18 0.18 {}
+T {m n IP copy 0.09% sigma, 0.08 from Vt and 0.04 from the networks} 0 -1226 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -1050 0 0 {name=RP1A[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -1080 0 1 {name=lm1 lab=VDD,rp1a[16:0]}
+C {lab_pin.sym} 0 -1020 0 1 {name=lm2 lab=rp1a[16:0],sp1}
+C {lab_pin.sym} -20 -1050 0 0 {name=lm3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 -1050 0 0 {name=RP1B[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -1080 0 1 {name=lm4 lab=VDD,rp1b[16:0]}
+C {lab_pin.sym} 100 -1020 0 1 {name=lm5 lab=rp1b[16:0],sp1}
+C {lab_pin.sym} 80 -1050 0 0 {name=lm6 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 -1050 0 0 {name=RP1C[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -1080 0 1 {name=lm7 lab=VDD,rp1c[16:0]}
+C {lab_pin.sym} 200 -1020 0 1 {name=lm8 lab=rp1c[16:0],sp1}
+C {lab_pin.sym} 180 -1050 0 0 {name=lm9 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MP1[13:0] W=30 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -850 0 0 {name=lm10 lab=gp}
+C {lab_pin.sym} 20 -880 0 1 {name=lm11 lab=sp1}
+C {lab_pin.sym} 20 -850 0 1 {name=lm12 lab=VDD}
+C {lab_pin.sym} 20 -820 0 1 {name=lm13 lab=dq1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -750 0 0 {name=MCP1[13:0] W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -750 0 0 {name=lm14 lab=vcp}
+C {lab_pin.sym} 20 -780 0 1 {name=lm15 lab=dq1}
+C {lab_pin.sym} 20 -750 0 1 {name=lm16 lab=VDD}
+C {lab_pin.sym} 20 -720 0 1 {name=lm17 lab=ve1}
+T {IP / k into R0 and Q0, 7 units} 600 -1300 0 0 0.25 0.25 {}
+T {k = 14/7 = 2} 600 -1270 0 0 0.18 0.18 {}
+T {2 strings of 24 (12 units)} 600 -1248 0 0 0.18 0.18 {}
+T {its 0.09% moves IP by a third of that} 600 -1226 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -1050 0 0 {name=RP0A[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -1080 0 1 {name=lm18 lab=VDD,rp0a[22:0]}
+C {lab_pin.sym} 600 -1020 0 1 {name=lm19 lab=rp0a[22:0],sp0}
+C {lab_pin.sym} 580 -1050 0 0 {name=lm20 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -1050 0 0 {name=RP0B[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -1080 0 1 {name=lm21 lab=VDD,rp0b[22:0]}
+C {lab_pin.sym} 700 -1020 0 1 {name=lm22 lab=rp0b[22:0],sp0}
+C {lab_pin.sym} 680 -1050 0 0 {name=lm23 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -850 0 0 {name=MP0[6:0] W=30 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -850 0 0 {name=lm24 lab=gp}
+C {lab_pin.sym} 620 -880 0 1 {name=lm25 lab=sp0}
+C {lab_pin.sym} 620 -850 0 1 {name=lm26 lab=VDD}
+C {lab_pin.sym} 620 -820 0 1 {name=lm27 lab=dq0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -750 0 0 {name=MCP0[6:0] W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -750 0 0 {name=lm28 lab=vcp}
+C {lab_pin.sym} 620 -780 0 1 {name=lm29 lab=dq0}
+C {lab_pin.sym} 620 -750 0 1 {name=lm30 lab=VDD}
+C {lab_pin.sym} 620 -720 0 1 {name=lm31 lab=vn}
+T {IP into Q2, 11 units} 1100 -1300 0 0 0.25 0.25 {}
+T {11 of 14 units: IP + I1 into Q2 falls about 130 ppm/K,} 1100 -1270 0 0 0.18 0.18 {}
+T {which sets the T ln T balance with R2/R1 (least bow at tt)} 1100 -1248 0 0 0.18 0.18 {}
+T {2 strings of 15 (7.5 units, 84/11 exact): Q2 needs no precision} 1100 -1226 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -1050 0 0 {name=RP2A[14:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -1080 0 1 {name=lm32 lab=VDD,rp2a[13:0]}
+C {lab_pin.sym} 1100 -1020 0 1 {name=lm33 lab=rp2a[13:0],sp2}
+C {lab_pin.sym} 1080 -1050 0 0 {name=lm34 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -1050 0 0 {name=RP2B[14:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -1080 0 1 {name=lm35 lab=VDD,rp2b[13:0]}
+C {lab_pin.sym} 1200 -1020 0 1 {name=lm36 lab=rp2b[13:0],sp2}
+C {lab_pin.sym} 1180 -1050 0 0 {name=lm37 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -850 0 0 {name=MP2[10:0] W=30 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 -850 0 0 {name=lm38 lab=gp}
+C {lab_pin.sym} 1120 -880 0 1 {name=lm39 lab=sp2}
+C {lab_pin.sym} 1120 -850 0 1 {name=lm40 lab=VDD}
+C {lab_pin.sym} 1120 -820 0 1 {name=lm41 lab=dq2p}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -750 0 0 {name=MCP2[10:0] W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 -750 0 0 {name=lm42 lab=vcp}
+C {lab_pin.sym} 1120 -780 0 1 {name=lm43 lab=dq2p}
+C {lab_pin.sym} 1120 -750 0 1 {name=lm44 lab=VDD}
+C {lab_pin.sym} 1120 -720 0 1 {name=lm45 lab=ve2}
+T {n m IP into the output, 6 units} 1600 -1300 0 0 0.25 0.25 {}
+T {m n = 6/14 with R0 of 5.75 units for zero slope at code 32} 1600 -1270 0 0 0.18 0.18 {}
+T {2 strings of 28 (14 units)} 1600 -1248 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -1050 0 0 {name=RPMA[27:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -1080 0 1 {name=lm46 lab=VDD,rpma[26:0]}
+C {lab_pin.sym} 1600 -1020 0 1 {name=lm47 lab=rpma[26:0],spm}
+C {lab_pin.sym} 1580 -1050 0 0 {name=lm48 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1700 -1050 0 0 {name=RPMB[27:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -1080 0 1 {name=lm49 lab=VDD,rpmb[26:0]}
+C {lab_pin.sym} 1700 -1020 0 1 {name=lm50 lab=rpmb[26:0],spm}
+C {lab_pin.sym} 1680 -1050 0 0 {name=lm51 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -850 0 0 {name=MPM[5:0] W=30 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -850 0 0 {name=lm52 lab=gp}
+C {lab_pin.sym} 1620 -880 0 1 {name=lm53 lab=spm}
+C {lab_pin.sym} 1620 -850 0 1 {name=lm54 lab=VDD}
+C {lab_pin.sym} 1620 -820 0 1 {name=lm55 lab=dpm}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -750 0 0 {name=MCPM[5:0] W=15 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -750 0 0 {name=lm56 lab=vcp}
+C {lab_pin.sym} 1620 -780 0 1 {name=lm57 lab=dpm}
+C {lab_pin.sym} 1620 -750 0 1 {name=lm58 lab=VDD}
+C {lab_pin.sym} 1620 -720 0 1 {name=lm59 lab=iout}
+T {I1 into R1, 5 units} 2100 -1300 0 0 0.25 0.25 {}
+T {unit W=48 L=10 (480 um2) at I1/5, about 0.45 uA: Id/gm 59 mV} 2100 -1270 0 0 0.18 0.18 {}
+T {4 strings of 18 (4.5 units): I Rs = 0.15 Vbe1, 0.10 V at tt, 0.13 V at ss, -40 C} 2100 -1248 0 0 0.18 0.18 {}
+T {n I1 copy 0.09% sigma, 0.086 from Vt and 0.03 from the networks} 2100 -1226 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 -1050 0 0 {name=RG1RA[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -1080 0 1 {name=lm60 lab=VDD,rg1ra[16:0]}
+C {lab_pin.sym} 2100 -1020 0 1 {name=lm61 lab=rg1ra[16:0],s1r}
+C {lab_pin.sym} 2080 -1050 0 0 {name=lm62 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 -1050 0 0 {name=RG1RB[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 -1080 0 1 {name=lm63 lab=VDD,rg1rb[16:0]}
+C {lab_pin.sym} 2200 -1020 0 1 {name=lm64 lab=rg1rb[16:0],s1r}
+C {lab_pin.sym} 2180 -1050 0 0 {name=lm65 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2300 -1050 0 0 {name=RG1RC[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 -1080 0 1 {name=lm66 lab=VDD,rg1rc[16:0]}
+C {lab_pin.sym} 2300 -1020 0 1 {name=lm67 lab=rg1rc[16:0],s1r}
+C {lab_pin.sym} 2280 -1050 0 0 {name=lm68 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 -1050 0 0 {name=RG1RD[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -1080 0 1 {name=lm69 lab=VDD,rg1rd[16:0]}
+C {lab_pin.sym} 2400 -1020 0 1 {name=lm70 lab=rg1rd[16:0],s1r}
+C {lab_pin.sym} 2380 -1050 0 0 {name=lm71 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -850 0 0 {name=MG1R[4:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -850 0 0 {name=lm72 lab=g1}
+C {lab_pin.sym} 2120 -880 0 1 {name=lm73 lab=s1r}
+C {lab_pin.sym} 2120 -850 0 1 {name=lm74 lab=VDD}
+C {lab_pin.sym} 2120 -820 0 1 {name=lm75 lab=dr1}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -750 0 0 {name=MCG1R[4:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 -750 0 0 {name=lm76 lab=vcp}
+C {lab_pin.sym} 2120 -780 0 1 {name=lm77 lab=dr1}
+C {lab_pin.sym} 2120 -750 0 1 {name=lm78 lab=VDD}
+C {lab_pin.sym} 2120 -720 0 1 {name=lm79 lab=r1}
+T {I1 into Q2, 5 units} 2800 -1300 0 0 0.25 0.25 {}
+T {2 strings of 9 (4.5 units)} 2800 -1270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 -1050 0 0 {name=RG1QA[8:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -1080 0 1 {name=lm80 lab=VDD,rg1qa[7:0]}
+C {lab_pin.sym} 2800 -1020 0 1 {name=lm81 lab=rg1qa[7:0],s1q}
+C {lab_pin.sym} 2780 -1050 0 0 {name=lm82 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2900 -1050 0 0 {name=RG1QB[8:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2900 -1080 0 1 {name=lm83 lab=VDD,rg1qb[7:0]}
+C {lab_pin.sym} 2900 -1020 0 1 {name=lm84 lab=rg1qb[7:0],s1q}
+C {lab_pin.sym} 2880 -1050 0 0 {name=lm85 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -850 0 0 {name=MG1Q[4:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -850 0 0 {name=lm86 lab=g1}
+C {lab_pin.sym} 2820 -880 0 1 {name=lm87 lab=s1q}
+C {lab_pin.sym} 2820 -850 0 1 {name=lm88 lab=VDD}
+C {lab_pin.sym} 2820 -820 0 1 {name=lm89 lab=dq2i}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -750 0 0 {name=MCG1Q[4:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -750 0 0 {name=lm90 lab=vcp}
+C {lab_pin.sym} 2820 -780 0 1 {name=lm91 lab=dq2i}
+C {lab_pin.sym} 2820 -750 0 1 {name=lm92 lab=VDD}
+C {lab_pin.sym} 2820 -720 0 1 {name=lm93 lab=ve2}
+T {n I1 into the output, 18 units} 3300 -1300 0 0 0.25 0.25 {}
+T {n = 18/5 in both n I1 and n I2, for 0.600 V at zero slope} 3300 -1270 0 0 0.18 0.18 {}
+T {8 strings of 10 (1.25 units)} 3300 -1248 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 3300 -1050 0 0 {name=RG1OA[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 -1080 0 1 {name=lm94 lab=VDD,rg1oa[8:0]}
+C {lab_pin.sym} 3300 -1020 0 1 {name=lm95 lab=rg1oa[8:0],s1o}
+C {lab_pin.sym} 3280 -1050 0 0 {name=lm96 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3400 -1050 0 0 {name=RG1OB[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 -1080 0 1 {name=lm97 lab=VDD,rg1ob[8:0]}
+C {lab_pin.sym} 3400 -1020 0 1 {name=lm98 lab=rg1ob[8:0],s1o}
+C {lab_pin.sym} 3380 -1050 0 0 {name=lm99 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3500 -1050 0 0 {name=RG1OC[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 -1080 0 1 {name=lm100 lab=VDD,rg1oc[8:0]}
+C {lab_pin.sym} 3500 -1020 0 1 {name=lm101 lab=rg1oc[8:0],s1o}
+C {lab_pin.sym} 3480 -1050 0 0 {name=lm102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 -1050 0 0 {name=RG1OD[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -1080 0 1 {name=lm103 lab=VDD,rg1od[8:0]}
+C {lab_pin.sym} 3600 -1020 0 1 {name=lm104 lab=rg1od[8:0],s1o}
+C {lab_pin.sym} 3580 -1050 0 0 {name=lm105 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3700 -1050 0 0 {name=RG1OE[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 -1080 0 1 {name=lm106 lab=VDD,rg1oe[8:0]}
+C {lab_pin.sym} 3700 -1020 0 1 {name=lm107 lab=rg1oe[8:0],s1o}
+C {lab_pin.sym} 3680 -1050 0 0 {name=lm108 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3800 -1050 0 0 {name=RG1OF[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3800 -1080 0 1 {name=lm109 lab=VDD,rg1of[8:0]}
+C {lab_pin.sym} 3800 -1020 0 1 {name=lm110 lab=rg1of[8:0],s1o}
+C {lab_pin.sym} 3780 -1050 0 0 {name=lm111 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3900 -1050 0 0 {name=RG1OG[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 -1080 0 1 {name=lm112 lab=VDD,rg1og[8:0]}
+C {lab_pin.sym} 3900 -1020 0 1 {name=lm113 lab=rg1og[8:0],s1o}
+C {lab_pin.sym} 3880 -1050 0 0 {name=lm114 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 -1050 0 0 {name=RG1OH[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 -1080 0 1 {name=lm115 lab=VDD,rg1oh[8:0]}
+C {lab_pin.sym} 4000 -1020 0 1 {name=lm116 lab=rg1oh[8:0],s1o}
+C {lab_pin.sym} 3980 -1050 0 0 {name=lm117 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -850 0 0 {name=MG1O[17:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 -850 0 0 {name=lm118 lab=g1}
+C {lab_pin.sym} 3320 -880 0 1 {name=lm119 lab=s1o}
+C {lab_pin.sym} 3320 -850 0 1 {name=lm120 lab=VDD}
+C {lab_pin.sym} 3320 -820 0 1 {name=lm121 lab=dio}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -750 0 0 {name=MCG1O[17:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 -750 0 0 {name=lm122 lab=vcp}
+C {lab_pin.sym} 3320 -780 0 1 {name=lm123 lab=dio}
+C {lab_pin.sym} 3320 -750 0 1 {name=lm124 lab=VDD}
+C {lab_pin.sym} 3320 -720 0 1 {name=lm125 lab=iout}
+T {I2 into R2, 10 units} 4400 -1300 0 0 0.25 0.25 {}
+T {10 units at I2/10, about 0.19 uA: two legs of 4800 um2} 4400 -1270 0 0 0.18 0.18 {}
+T {2 strings of 12 (6 units): I Rs = 0.165 Vbe2, 0.11 V at tt, 0.15 V at ss, -40 C} 4400 -1248 0 0 0.18 0.18 {}
+T {I2 copy 0.09% sigma, 0.07 from Vt and 0.055 from the networks} 4400 -1226 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -1050 0 0 {name=RG2RA[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 -1080 0 1 {name=lm126 lab=VDD,rg2ra[10:0]}
+C {lab_pin.sym} 4400 -1020 0 1 {name=lm127 lab=rg2ra[10:0],s2r}
+C {lab_pin.sym} 4380 -1050 0 0 {name=lm128 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4500 -1050 0 0 {name=RG2RB[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4500 -1080 0 1 {name=lm129 lab=VDD,rg2rb[10:0]}
+C {lab_pin.sym} 4500 -1020 0 1 {name=lm130 lab=rg2rb[10:0],s2r}
+C {lab_pin.sym} 4480 -1050 0 0 {name=lm131 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -850 0 0 {name=MG2R[9:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 -850 0 0 {name=lm132 lab=g2}
+C {lab_pin.sym} 4420 -880 0 1 {name=lm133 lab=s2r}
+C {lab_pin.sym} 4420 -850 0 1 {name=lm134 lab=VDD}
+C {lab_pin.sym} 4420 -820 0 1 {name=lm135 lab=dr2}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -750 0 0 {name=MCG2R[9:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 -750 0 0 {name=lm136 lab=vcp}
+C {lab_pin.sym} 4420 -780 0 1 {name=lm137 lab=dr2}
+C {lab_pin.sym} 4420 -750 0 1 {name=lm138 lab=VDD}
+C {lab_pin.sym} 4420 -720 0 1 {name=lm139 lab=r2_drive}
+T {I2 into the sink, 10 units} 4900 -1300 0 0 0.25 0.25 {}
+T {2 strings of 12, as the R2 leg} 4900 -1270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 4900 -1050 0 0 {name=RG2SA[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4900 -1080 0 1 {name=lm140 lab=VDD,rg2sa[10:0]}
+C {lab_pin.sym} 4900 -1020 0 1 {name=lm141 lab=rg2sa[10:0],s2s}
+C {lab_pin.sym} 4880 -1050 0 0 {name=lm142 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5000 -1050 0 0 {name=RG2SB[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -1080 0 1 {name=lm143 lab=VDD,rg2sb[10:0]}
+C {lab_pin.sym} 5000 -1020 0 1 {name=lm144 lab=rg2sb[10:0],s2s}
+C {lab_pin.sym} 4980 -1050 0 0 {name=lm145 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -850 0 0 {name=MG2S[9:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4880 -850 0 0 {name=lm146 lab=g2}
+C {lab_pin.sym} 4920 -880 0 1 {name=lm147 lab=s2s}
+C {lab_pin.sym} 4920 -850 0 1 {name=lm148 lab=VDD}
+C {lab_pin.sym} 4920 -820 0 1 {name=lm149 lab=ds2}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -750 0 0 {name=MCG2S[9:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4880 -750 0 0 {name=lm150 lab=vcp}
+C {lab_pin.sym} 4920 -780 0 1 {name=lm151 lab=ds2}
+C {lab_pin.sym} 4920 -750 0 1 {name=lm152 lab=VDD}
+C {lab_pin.sym} 4920 -720 0 1 {name=lm153 lab=nd}
+T {sink input, diode at nd, 5 units} 5400 -500 0 0 0.25 0.25 {}
+T {unit W=12 L=12 (144 um2) at I2/5, about 0.38 uA: Id/gm 48 mV} 5400 -470 0 0 0.18 0.18 {}
+T {3 strings of 27 (9 units): I Rs 0.17 V at tt, 0.21 V at ss, -40 C} 5400 -448 0 0 0.18 0.18 {}
+T {n I2 copy 0.08% sigma, 0.066 from Vt and 0.043 from the networks} 5400 -426 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -300 0 0 {name=MCN[4:0] W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 -300 0 0 {name=lm154 lab=vcn}
+C {lab_pin.sym} 5420 -330 0 1 {name=lm155 lab=nd}
+C {lab_pin.sym} 5420 -300 0 1 {name=lm156 lab=VSS}
+C {lab_pin.sym} 5420 -270 0 1 {name=lm157 lab=ns}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -200 0 0 {name=MN[4:0] W=12 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 -200 0 0 {name=lm158 lab=nd}
+C {lab_pin.sym} 5420 -230 0 1 {name=lm159 lab=ns}
+C {lab_pin.sym} 5420 -200 0 1 {name=lm160 lab=VSS}
+C {lab_pin.sym} 5420 -170 0 1 {name=lm161 lab=sn}
+C {sky130_fd_pr/res_high_po.sym} 5400 -50 0 0 {name=RNA[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -80 0 1 {name=lm162 lab=sn,rna[25:0]}
+C {lab_pin.sym} 5400 -20 0 1 {name=lm163 lab=rna[25:0],VSS}
+C {lab_pin.sym} 5380 -50 0 0 {name=lm164 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5500 -50 0 0 {name=RNB[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5500 -80 0 1 {name=lm165 lab=sn,rnb[25:0]}
+C {lab_pin.sym} 5500 -20 0 1 {name=lm166 lab=rnb[25:0],VSS}
+C {lab_pin.sym} 5480 -50 0 0 {name=lm167 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5600 -50 0 0 {name=RNC[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5600 -80 0 1 {name=lm168 lab=sn,rnc[25:0]}
+C {lab_pin.sym} 5600 -20 0 1 {name=lm169 lab=rnc[25:0],VSS}
+C {lab_pin.sym} 5580 -50 0 0 {name=lm170 lab=VSS}
+T {sink output n I2, 18 units} 6000 -500 0 0 0.25 0.25 {}
+T {4 strings of 10 (2.5 units)} 6000 -470 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -300 0 0 {name=MCNO[17:0] W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5980 -300 0 0 {name=lm171 lab=vcn}
+C {lab_pin.sym} 6020 -330 0 1 {name=lm172 lab=iout}
+C {lab_pin.sym} 6020 -300 0 1 {name=lm173 lab=VSS}
+C {lab_pin.sym} 6020 -270 0 1 {name=lm174 lab=nso}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -200 0 0 {name=MNO[17:0] W=12 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5980 -200 0 0 {name=lm175 lab=nd}
+C {lab_pin.sym} 6020 -230 0 1 {name=lm176 lab=nso}
+C {lab_pin.sym} 6020 -200 0 1 {name=lm177 lab=VSS}
+C {lab_pin.sym} 6020 -170 0 1 {name=lm178 lab=sno}
+C {sky130_fd_pr/res_high_po.sym} 6000 -50 0 0 {name=RNOA[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6000 -80 0 1 {name=lm179 lab=sno,rnoa[8:0]}
+C {lab_pin.sym} 6000 -20 0 1 {name=lm180 lab=rnoa[8:0],VSS}
+C {lab_pin.sym} 5980 -50 0 0 {name=lm181 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6100 -50 0 0 {name=RNOB[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6100 -80 0 1 {name=lm182 lab=sno,rnob[8:0]}
+C {lab_pin.sym} 6100 -20 0 1 {name=lm183 lab=rnob[8:0],VSS}
+C {lab_pin.sym} 6080 -50 0 0 {name=lm184 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6200 -50 0 0 {name=RNOC[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6200 -80 0 1 {name=lm185 lab=sno,rnoc[8:0]}
+C {lab_pin.sym} 6200 -20 0 1 {name=lm186 lab=rnoc[8:0],VSS}
+C {lab_pin.sym} 6180 -50 0 0 {name=lm187 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6300 -50 0 0 {name=RNOD[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6300 -80 0 1 {name=lm188 lab=sno,rnod[8:0]}
+C {lab_pin.sym} 6300 -20 0 1 {name=lm189 lab=rnod[8:0],VSS}
+C {lab_pin.sym} 6280 -50 0 0 {name=lm190 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2300 250 0 0 {name=R0PA[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 220 0 1 {name=lm191 lab=r0p,r0p0[1:0]}
+C {lab_pin.sym} 2300 280 0 1 {name=lm192 lab=r0p0[1:0],ve0}
+C {lab_pin.sym} 2280 250 0 0 {name=lm193 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 250 0 0 {name=R0PB[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 220 0 1 {name=lm194 lab=r0p,r0p1[1:0]}
+C {lab_pin.sym} 2400 280 0 1 {name=lm195 lab=r0p1[1:0],ve0}
+C {lab_pin.sym} 2380 250 0 0 {name=lm196 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2500 250 0 0 {name=R0PC[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 220 0 1 {name=lm197 lab=r0p,r0p2[1:0]}
+C {lab_pin.sym} 2500 280 0 1 {name=lm198 lab=r0p2[1:0],ve0}
+C {lab_pin.sym} 2480 250 0 0 {name=lm199 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 250 0 0 {name=R0PD[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 220 0 1 {name=lm200 lab=r0p,r0p3[1:0]}
+C {lab_pin.sym} 2600 280 0 1 {name=lm201 lab=r0p3[1:0],ve0}
+C {lab_pin.sym} 2580 250 0 0 {name=lm202 lab=VSS}
+T {R0: 5 units in series and 4 strings of 3 in parallel, the rest of R0} 2300 160 0 0 0.25 0.25 {}
 T {bipolars: collector and base on the substrate} 0 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 200 0 0 {name=Q1[3:0] model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l89 lab=ve1}
@@ -178,17 +337,17 @@ C {lab_pin.sym} 380 200 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 420 230 0 1 {name=l97 lab=VSS}
 
 T {resistors: one res_high_po unit (W=1.41 L=42, about 10 kOhm) in series strings} 600 100 0 0 0.25 0.25 {}
-T {R0: 6 units set IP = 2 VT ln 16 / R0, about 2.4 uA} 600 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R0[5:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 1 {name=l98 lab=vn,r0n[4:0]}
-C {lab_pin.sym} 600 280 0 1 {name=l99 lab=r0n[4:0],ve0}
+T {R0: 5.75 units set IP = 2 VT ln 16 / R0, about 2.55 uA} 600 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R0[4:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 220 0 1 {name=l98 lab=vn,r0n[3:0]}
+C {lab_pin.sym} 600 280 0 1 {name=l99 lab=r0n[3:0],r0p}
 C {lab_pin.sym} 580 250 0 0 {name=l100 lab=VSS}
-T {R1: 30 units, I1 near 0.93 IP} 900 140 0 0 0.25 0.25 {}
+T {R1: 30 units, I1 near 0.88 IP} 900 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=R1[29:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 220 0 1 {name=l101 lab=r1,r1n[28:0]}
 C {lab_pin.sym} 900 280 0 1 {name=l102 lab=r1n[28:0],VSS}
 C {lab_pin.sym} 880 250 0 0 {name=l103 lab=VSS}
-T {R2base: 35 units, with 1.4 units of the slope region R2 / R1 = 1.21 cancels the T ln T term} 1200 140 0 0 0.25 0.25 {}
+T {R2base: 35 units, with 1.4 units of the slope region R2 / R1 = 1.21 cancels the T ln T term with Q2's current set by P2} 1200 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=R2[34:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 220 0 1 {name=l104 lab=r2_base,r2n[33:0]}
 C {lab_pin.sym} 1200 280 0 1 {name=l105 lab=r2n[33:0],VSS}
