@@ -9,107 +9,170 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, bow_drift_ppm, log_slope_ppm, read_table, vbe_exponent
-from benches.trim import FAILED, BenchError
+from benches.measure import (MeasureError, bow_drift_ppm, box_drift_ppm, log_slope_ppm, read_table,
+                             vbe_exponent)
+from benches.trim import FAILED, SWEEP, SWEEP_POINTS, BenchError, alter_lines, code_lines
+from model import trim as procedure
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=42"
-R0_UNITS = 6
+R0_UNITS = 5.75
 R1_UNITS = 30
-PNP_SWITCH = "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"
-RESISTOR_SWITCH = "sw_mm_sky130_fd_pr__res_high_po"
+NOT_MOS = ["sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is", "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf",
+           "sw_mm_sky130_fd_pr__res_high_po", "sw_mm_sky130_fd_pr__res_generic_po_head"]
+COLUMNS = "v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)"
 
-# the core, both tap regions and the string with ideal amplifiers and ideal bias:
-# no amplifier offset enters, so the sweep shows the core's own error.
-# the amplifiers are smooth (tanh), because clipped ones stall the dc sweep
+# the core, both tap regions, the string and the bias with ideal amplifiers: no amplifier
+# offset enters, so the runs show the core's own error. The amplifiers are smooth (tanh),
+# because clipped ones stall the dc sweep.
 CIRCUIT = """
 vvdd vdd 0 {vdd}
-xvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8
-ivcp vcp 0 0.5u
-xvcn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
-ivcn vdd vcn 0.5u
-xcore vdd 0 gp g1 g2 vcp vcn ve1 vn r1 ve2 r2_drive r2_base iout bandgap_core
-xtrim vdd 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 r2_drive r2_base sense iout string_top vref bandgap_trim
+ven vdd en_drive 0
+ren en_drive en 10k
+xbias vdd 0 en vbn vbp vcn vcp enb vcp_core vcn_core gp g1 g2 ve1 bandgap_bias
+xcore vdd 0 gp g1 g2 vcp_core vcn_core ve1 vn r1 ve2 r2_drive r2_base iout bandgap_core
+xtrim vdd 0 slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 mag0
++ r2_drive r2_base sense iout string_top vref bandgap_trim
 xstring string_top 0 bandgap_string
 bgp gp 0 v = {mid} + {swing} * tanh(1e4 * (v(vn) - v(ve1)))
 bg1 g1 0 v = {mid} + {swing} * tanh(1e4 * (v(r1) - v(ve1)))
 bg2 g2 0 v = {mid} + {swing} * tanh(1e4 * (v(sense) - v(ve2)))
-.nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(gp)=0.6 v(g1)=0.6 v(g2)=0.6
+.nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(iout)=0.64
++ v(gp)=0.59 v(g1)=0.63 v(g2)=0.67 v(xcore.nd)=0.76
 
 * one unit string at 1 uA gives the unit resistance against temperature
 irunit 0 runit 1u
 xrunit runit 0 0 {unit}
 """
 
+# mismatch switched off: the MOS-only runs keep the transistors' draws alone
 VARIANTS = {
+    "nominal": ".param MC_MM_SWITCH=0",
     "all": "",
-    "no_pnp": f".param {PNP_SWITCH}=0",
-    "no_res": f".param {RESISTOR_SWITCH}=0",
+    "mos": ".param " + " ".join(f"{switch}=0" for switch in NOT_MOS),
 }
 
 
-def run(folder, name, header, netlist, vdd, extra):
-    deck = folder / f"{name}.sp"
-    table = folder / f"{name}.txt"
-    point = folder / f"{name}_27c.txt"
-    deck.write_text("\n".join([
-        f"core alone, ideal amplifiers, {name}",
-        f".include {header}",
-        f".include {netlist}",
-        extra,
-        CIRCUIT.format(vdd=vdd, unit=UNIT, mid=vdd / 2, swing=vdd / 2 - 0.05),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "dc temp -40 125 5",
-        f"wrdata {table} v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)",
-        "dc temp 27 27 1",
-        f"wrdata {point} v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILED.search(text):
-        raise BenchError(f"{deck.name} failed, see {log}")
-    # the 5 C sweep with the 27 C point merged in
-    sweep, extra = read_table(table, 8), read_table(point, 8)
-    order = np.argsort(np.concatenate([sweep[0], extra[0]]))
-    columns = [np.concatenate([a, b])[order] for a, b in zip(sweep, extra)]
-    if columns[2].min() < 0.3:
-        raise BenchError(f"{name}: Vbe1 falls below 0.3 V, so the core is off")
-    return columns
+class Core:
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not set: " + " ".join(missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def run(self, name, variant, commands):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"core alone, ideal amplifiers, {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            VARIANTS[variant],
+            CIRCUIT.format(vdd=self.vdd, unit=UNIT, mid=self.vdd / 2, swing=self.vdd / 2 - 0.05),
+            *code_lines(procedure.NOMINAL_CODE, procedure.NOMINAL_CODE, self.vdd),
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            *commands,
+            ".endc",
+            ".end",
+        ]) + "\n")
+        log = self.folder / f"{name}.log"
+        with log.open("w") as handle:
+            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
+                                    stderr=subprocess.STDOUT, cwd=self.folder)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or FAILED.search(text):
+            raise BenchError(f"{deck.name} failed, see {log}")
+
+    def point(self, name):
+        return ["dc temp 27 27 1", f"wrdata {self.folder / name}.txt {COLUMNS}"]
+
+    def sweep(self, name):
+        return [f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata {self.folder / name}.txt {COLUMNS}"]
+
+    def read(self, name, points):
+        columns = read_table(self.folder / f"{name}.txt", 8)
+        if len(columns[0]) != points:
+            raise BenchError(f"{name}.txt: {len(columns[0])} points, expected {points}")
+        if columns[2].min() < 0.3 or columns[1].min() < 0.3:
+            raise BenchError(f"{name}: Vbe1 or VREF below 0.3 V, so the core is off")
+        return columns
+
+    def reading(self, name):
+        columns = self.read(name, 1)
+        return [float(column[0]) for column in columns]
+
+    def merged(self, point, sweep):
+        """the 5 C sweep with the 27 C point merged in"""
+        both = [np.concatenate([a, b]) for a, b in zip(self.read(sweep, SWEEP_POINTS), self.read(point, 1))]
+        order = np.argsort(both[0])
+        return [column[order] for column in both]
+
+
+def design_values(core):
+    """the procedure's design values, fitted by model/fit_trim.py's rule to this core at
+    mid-scale codes with mismatch off, so that no amplifier offset of the macro enters"""
+    from model import fit_trim
+
+    core.run("nominal", "nominal", core.point("nominal_27c") + core.sweep("nominal")
+             + alter_lines(procedure.NOMINAL_CODE + 1, procedure.NOMINAL_CODE, core.vdd)
+             + core.point("nominal_step_27c"))
+    temps, vref, ve1, ve2, *_ = core.merged("nominal_27c", "nominal")
+    step = core.reading("nominal_step_27c")[1]
+    middle = list(temps).index(27.0)
+    dvbe_dt = (ve1[middle + 1] - ve1[middle - 1]) / (temps[middle + 1] - temps[middle - 1])
+    values = fit_trim.design_values(vref[middle], ve1[middle], ve2[middle], step, dvbe_dt,
+                                    *fit_trim.tap_tables())
+    return values, bow_drift_ppm(temps, vref)
+
+
+def trimmed(core, variant, values):
+    """one insertion at 27 C: read VREF and VBE, choose SLOPE, read again, choose MAG, then sweep"""
+    nominal = procedure.NOMINAL_CODE
+    core.run(f"{variant}_run1", variant, core.point(f"{variant}_run1_27c"))
+    _, vref, vbe, *_ = core.reading(f"{variant}_run1_27c")
+    slope = procedure.slope_code(vref, procedure.vbe_at_27(vbe, 27.0, values), values)
+
+    core.run(f"{variant}_run2", variant, alter_lines(slope, nominal, core.vdd) + core.point(f"{variant}_run2_27c"))
+    mag = procedure.mag_code(core.reading(f"{variant}_run2_27c")[1], values)
+
+    core.run(f"{variant}_run3", variant, alter_lines(slope, mag, core.vdd)
+             + core.point(f"{variant}_run3_27c") + core.sweep(f"{variant}_run3"))
+    columns = core.merged(f"{variant}_run3_27c", f"{variant}_run3")
+    return columns, slope, mag, vref
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    core = Core()
+    values, bow_nominal = design_values(core)
+    figures = {"bow_nominal_ppm": bow_nominal}
 
-    figures = {}
-    for variant, extra in VARIANTS.items():
-        temps, vref, ve1, ve2, vn, ve0, r1, runit = run(folder, variant, header, netlist, vdd, extra)
-        suffix = "" if variant == "all" else f"_{variant}"
-        figures[f"bow{suffix}_ppm"] = bow_drift_ppm(temps, vref)
-        if variant == "all":
-            unit = runit / 1e-6
-            ip = 2 * (vn - ve0) / (R0_UNITS * unit)
-            i1 = r1 / (R1_UNITS * unit)
-            figures["vref_27c"] = float(vref[list(temps).index(27.0)])
-            figures["dln_q2_ppm"] = log_slope_ppm(temps, ip + i1)
-            figures["dln_ip_ppm"] = log_slope_ppm(temps, ip)
-            figures["dln_i1_ppm"] = log_slope_ppm(temps, i1)
-            figures["x1"] = vbe_exponent(temps, ve1)
-            figures["x2"] = vbe_exponent(temps, ve2)
+    columns, figures["slope_code"], figures["mag_code"], figures["vref_untrimmed"] = trimmed(core, "all", values)
+    temps, vref, ve1, ve2, vn, ve0, r1, runit = columns
+    figures["drift_ppm"] = box_drift_ppm(temps, vref)
+    figures["bow_ppm"] = bow_drift_ppm(temps, vref)
+    figures["vref_27c"] = float(vref[list(temps).index(27.0)])
+    unit = runit / 1e-6
+    ip = 2 * (vn - ve0) / (R0_UNITS * unit)
+    i1 = r1 / (R1_UNITS * unit)
+    figures["dln_q2_ppm"] = log_slope_ppm(temps, ip + i1)
+    figures["dln_ip_ppm"] = log_slope_ppm(temps, ip)
+    figures["dln_i1_ppm"] = log_slope_ppm(temps, i1)
+    figures["x1"] = vbe_exponent(temps, ve1)
+    figures["x2"] = vbe_exponent(temps, ve2)
+
+    columns, figures["slope_code_mos"], _, _ = trimmed(core, "mos", values)
+    figures["drift_mos_ppm"] = box_drift_ppm(columns[0], columns[1])
+
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, ValueError, BenchError, MeasureError) as error:
+    except (KeyError, ValueError, BenchError, MeasureError, procedure.TrimError) as error:
         sys.exit(f"core bench failed: {error}")

@@ -181,9 +181,44 @@ def trim(bench, values):
 
 def forced(bench, slope, mag):
     bench.run("forced", f"codes {slope} and {mag}, sweep",
-              alter_lines(slope, mag, bench.vdd) + bench.point("forced_27c") + bench.sweep("forced"))
+              alter_lines(slope, mag, bench.vdd) + bench.point("forced_27c") + bench.sweep("forced")
+              + headroom_lines(bench))
     drift, vref_27c = bench.drift("forced_27c", "forced")
-    return {"vref_27c": vref_27c, "drift_ppm": drift}
+    return {"vref_27c": vref_27c, "drift_ppm": drift} | headroom(bench)
+
+
+# the nets that set the headroom of the core's pfet legs, at 27 C and, at a cold corner, at -40 C
+HEADROOM_NETS = ["r2_drive", "gp", "g1", "g2"]
+
+
+def headroom_temperatures():
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return [27] + ([-40] if temperature < 27 else [])
+
+
+def headroom_name(net, temperature):
+    return f"{net}_{temperature}c" if temperature >= 0 else f"{net}_minus{-temperature}c"
+
+
+def headroom_lines(bench):
+    lines = []
+    for temperature in headroom_temperatures():
+        path = bench.folder / f"headroom_{headroom_name('nets', temperature)}.txt"
+        lines += [f"dc temp {temperature} {temperature} 1",
+                  f"wrdata {path} " + " ".join(f"v(xdut.{net})" for net in HEADROOM_NETS)]
+    return lines
+
+
+def headroom(bench):
+    figures = {}
+    for temperature in headroom_temperatures():
+        path = bench.folder / f"headroom_{headroom_name('nets', temperature)}.txt"
+        columns = read_table(path, 2 * len(HEADROOM_NETS))
+        if len(columns[0]) != 1 or columns[0][0] != temperature:
+            raise BenchError(f"{path.name}: expected one point at {temperature} C")
+        for index, net in enumerate(HEADROOM_NETS):
+            figures[headroom_name(net, temperature)] = float(columns[2 * index + 1][0])
+    return figures
 
 
 def code(text):

@@ -186,12 +186,12 @@ C {sky130_fd_pr/res_high_po.sym} 1000 250 0 0 {name=RSENB[23:0] W=1.41 L=42 mode
 C {lab_pin.sym} 1000 220 0 1 {name=ls4 lab=VDD,rsenb[22:0]}
 C {lab_pin.sym} 1000 280 0 1 {name=ls5 lab=rsenb[22:0],ssen}
 C {lab_pin.sym} 980 250 0 0 {name=ls6 lab=VSS}
-T {core pfet cascodes: a replica of one degenerated leg, one 0.5 uA unit through 28 units of R, a mirror device and a cascode unit; vcp_core is the gate of both} 0 500 0 0 0.25 0.25 {}
-T {28 units of R (0.14 V) stand for the legs' 0.10 to 0.15 V drop; the mirror replica W=10 L=10 runs at six times the core's current density,} 0 530 0 0 0.2 0.2 {}
-T {so each core mirror keeps about 0.2 V of Vsd at ss, -40 C and its cascode at least 0.3 V below r2_drive at code 0} 0 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RRP[27:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 620 0 1 {name=lb1 lab=VDD,rrp[26:0]}
-C {lab_pin.sym} 0 680 0 1 {name=lb2 lab=rrp[26:0],rps}
+T {core pfet cascodes: a replica of one degenerated leg, one 0.5 uA unit through 40 units of R, a mirror device and a cascode unit; vcp_core is the gate of both} 0 500 0 0 0.25 0.25 {}
+T {40 units of R (0.16 V at -40 C, 0.25 V at 125 C with the bias current) stand for the legs' 0.07 to 0.2 V; the mirror replica W=10 L=10 runs at six times} 0 530 0 0 0.2 0.2 {}
+T {the core's current density, so each core mirror keeps at least 0.15 V of Vsd at -40 C and its cascode 0.3 V or more below r2_drive at ss, -40 C, code 0} 0 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RRP[39:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 620 0 1 {name=lb1 lab=VDD,rrp[38:0]}
+C {lab_pin.sym} 0 680 0 1 {name=lb2 lab=rrp[38:0],rps}
 C {lab_pin.sym} -20 650 0 0 {name=lb3 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 650 0 0 {name=MRP W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 650 0 0 {name=lb4 lab=vcp_core}
@@ -210,38 +210,43 @@ C {lab_pin.sym} 220 820 0 1 {name=lb13 lab=vcp_core}
 C {lab_pin.sym} 220 850 0 1 {name=lb14 lab=VSS}
 C {lab_pin.sym} 220 880 0 1 {name=lb15 lab=VSS}
 T {0.5 uA unit} 240 830 0 0 0.2 0.2 {}
-T {core sink cascodes: one 0.5 uA unit through a cascode unit, a mirror replica W=2 L=10 and 40 units of R (0.2 V) to VSS; vcn_core is the gate of both} 800 500 0 0 0.25 0.25 {}
-T {40 units stand for the sink's 0.17 to 0.21 V, so its mirrors keep more than 0.1 V of Vds at -40 C and its cascodes 0.2 V below iout at 125 C} 800 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MPR W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 650 0 0 {name=lb16 lab=vbp}
-C {lab_pin.sym} 820 620 0 1 {name=lb17 lab=VDD}
-C {lab_pin.sym} 820 650 0 1 {name=lb18 lab=VDD}
-C {lab_pin.sym} 820 680 0 1 {name=lb19 lab=vcn_core}
-T {0.5 uA unit} 840 630 0 0 0.2 0.2 {}
+T {core sink cascodes: I2/2 from five core g2 units over 12 units of R (the R2 leg's network for half its units) through a cascode unit,} 800 500 0 0 0.25 0.25 {}
+T {a mirror replica W=2 L=10 and 18 units of R to VSS; the replica's drop is the sink's at every temperature, as both carry I2 over 9 units of R for five units,} 800 530 0 0 0.2 0.2 {}
+T {and the W=2 L=10 device gives the sink's mirrors 0.19 V of Vds at -40 C and its cascodes 0.2 V below iout at 125 C; vcn_core is low until g2 conducts} 800 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 650 0 0 {name=RRS[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 620 0 1 {name=lb16 lab=VDD,rrs[10:0]}
+C {lab_pin.sym} 1300 680 0 1 {name=lb17 lab=rrs[10:0],rss}
+C {lab_pin.sym} 1280 650 0 0 {name=lb18 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 650 0 0 {name=MRS[4:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 650 0 0 {name=lb19 lab=g2}
+C {lab_pin.sym} 820 620 0 1 {name=lb20 lab=rss}
+C {lab_pin.sym} 820 650 0 1 {name=lb21 lab=VDD}
+C {lab_pin.sym} 820 680 0 1 {name=lb22 lab=vcn_core}
+T {the core's g2 unit} 840 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MRNC W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 750 0 0 {name=lb20 lab=vcn_core}
-C {lab_pin.sym} 820 720 0 1 {name=lb21 lab=vcn_core}
-C {lab_pin.sym} 820 750 0 1 {name=lb22 lab=VSS}
-C {lab_pin.sym} 820 780 0 1 {name=lb23 lab=rnd}
+C {lab_pin.sym} 780 750 0 0 {name=lb23 lab=vcn_core}
+C {lab_pin.sym} 820 720 0 1 {name=lb24 lab=vcn_core}
+C {lab_pin.sym} 820 750 0 1 {name=lb25 lab=VSS}
+C {lab_pin.sym} 820 780 0 1 {name=lb26 lab=rnd}
 T {the sink's cascode unit} 840 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 850 0 0 {name=MRN W=2 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 850 0 0 {name=lb24 lab=vcn_core}
-C {lab_pin.sym} 820 820 0 1 {name=lb25 lab=rnd}
-C {lab_pin.sym} 820 850 0 1 {name=lb26 lab=VSS}
-C {lab_pin.sym} 820 880 0 1 {name=lb27 lab=rns}
-C {sky130_fd_pr/res_high_po.sym} 1000 950 0 0 {name=RRN[39:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 920 0 1 {name=lb28 lab=rns,rrn[38:0]}
-C {lab_pin.sym} 1000 980 0 1 {name=lb29 lab=rrn[38:0],VSS}
-C {lab_pin.sym} 980 950 0 0 {name=lb30 lab=VSS}
-T {disabled: vcp_core to VDD, vcn_core to VSS, W=1 L=0.5 as the other switches} 1600 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MD6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 650 0 0 {name=lb31 lab=en_buf}
-C {lab_pin.sym} 1620 620 0 1 {name=lb32 lab=VDD}
-C {lab_pin.sym} 1620 650 0 1 {name=lb33 lab=VDD}
-C {lab_pin.sym} 1620 680 0 1 {name=lb34 lab=vcp_core}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 650 0 0 {name=MD7 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 650 0 0 {name=lb35 lab=enb}
-C {lab_pin.sym} 1820 620 0 1 {name=lb36 lab=vcn_core}
-C {lab_pin.sym} 1820 650 0 1 {name=lb37 lab=VSS}
-C {lab_pin.sym} 1820 680 0 1 {name=lb38 lab=VSS}
+C {lab_pin.sym} 780 850 0 0 {name=lb27 lab=vcn_core}
+C {lab_pin.sym} 820 820 0 1 {name=lb28 lab=rnd}
+C {lab_pin.sym} 820 850 0 1 {name=lb29 lab=VSS}
+C {lab_pin.sym} 820 880 0 1 {name=lb30 lab=rns}
+C {sky130_fd_pr/res_high_po.sym} 1000 950 0 0 {name=RRN[17:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 920 0 1 {name=lb31 lab=rns,rrn[16:0]}
+C {lab_pin.sym} 1000 980 0 1 {name=lb32 lab=rrn[16:0],VSS}
+C {lab_pin.sym} 980 950 0 0 {name=lb33 lab=VSS}
+T {disabled: vcp_core to VDD, vcn_core to VSS, W=1 L=0.5 as the other switches} 1700 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 650 0 0 {name=MD6 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 650 0 0 {name=lb34 lab=en_buf}
+C {lab_pin.sym} 1720 620 0 1 {name=lb35 lab=VDD}
+C {lab_pin.sym} 1720 650 0 1 {name=lb36 lab=VDD}
+C {lab_pin.sym} 1720 680 0 1 {name=lb37 lab=vcp_core}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 650 0 0 {name=MD7 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 650 0 0 {name=lb38 lab=enb}
+C {lab_pin.sym} 1920 620 0 1 {name=lb39 lab=vcn_core}
+C {lab_pin.sym} 1920 650 0 1 {name=lb40 lab=VSS}
+C {lab_pin.sym} 1920 680 0 1 {name=lb41 lab=VSS}
 
