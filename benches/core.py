@@ -124,9 +124,10 @@ def design_values(core):
     step = core.reading("nominal_step_27c")[1]
     middle = list(temps).index(27.0)
     dvbe_dt = (ve1[middle + 1] - ve1[middle - 1]) / (temps[middle + 1] - temps[middle - 1])
+    offset = fit_trim.slope_offset(temps, vref, ve2, step - vref[middle])
     values = fit_trim.design_values(vref[middle], ve1[middle], ve2[middle], step, dvbe_dt,
-                                    *fit_trim.tap_tables())
-    return values, bow_drift_ppm(temps, vref)
+                                    *fit_trim.tap_tables(), offset)
+    return values, bow_drift_ppm(temps, vref), offset
 
 
 def trimmed(core, variant, values):
@@ -147,8 +148,8 @@ def trimmed(core, variant, values):
 
 def main():
     core = Core()
-    values, bow_nominal = design_values(core)
-    figures = {"bow_nominal_ppm": bow_nominal}
+    values, bow_nominal, offset = design_values(core)
+    figures = {"bow_nominal_ppm": bow_nominal, "slope_offset_nominal": offset}
 
     columns, figures["slope_code"], figures["mag_code"], figures["vref_untrimmed"] = trimmed(core, "all", values)
     temps, vref, ve1, ve2, vn, ve0, r1, runit = columns

@@ -101,3 +101,43 @@ The rows settle and settle_enable are not met. Three attempts are recorded here.
    startup bench at tt on a copy with the boost). A1's folding nodes
    still recharge through a few tens of nanoamperes after power-up. The boost was not taken into the
    design, because it still misses the row and was not checked at ss_cold and ff_hot.
+
+Degenerated core 3% low at zero slope
+-------------------------------------
+
+With every copy group degenerated and each ratio a count of units, the core kept n = 24/7 near the
+old 41/12 and came out at 0.582 V where its slope is zero, against 0.600 V before. The narrow
+fractional devices of the old mirrors (W=3 and W=2.9) had carried copy errors that moved with
+temperature, and the tuning to 0.600 V had absorbed them. The ratio is now n = 18/5 in both n I1
+and n I2, Q2 takes 11 of the 14 units of IP so that IP + I1 falls about 130 ppm/K and the T ln T
+balance of R2 / R1 = 1.21 holds, and R0 is 5.75 units for zero slope with m n = 6/14. The runs
+were temperature sweeps of the core bench's circuit with ideal amplifiers and ideal 0.5 uA
+cascode replicas in plain ngspice, typical, mismatch off.
+
+Sink mirrors in triode at -40 C
+-------------------------------
+
+The first cascode replica of the sink took the bias block's 0.5 uA unit, which falls to 0.39 uA at
+-40 C while the sink's degeneration rises to 0.2 V, so the sink's mirrors kept 70 mV of Vds and VREF
+rose 0.8 mV over the last 15 C (nominal bow 10.2 ppm/C, ``signoff sim signoff/bandgap.toml core
+--corner tt --samples 0``). The replica now carries I2/2 from five core g2 units over the sink's own
+drop, so its drop follows the sink's at every temperature, and the mirrors keep 0.19 V at -40 C.
+The nominal bow fell to 4.2 ppm/C (same command).
+
+Leakage at 125 C with the degenerated core
+------------------------------------------
+
+With the larger devices of the degenerated core, VREF fell 0.28 mV between 110 and 125 C at tt and
+0.21 mV at ff (temperature sweeps of the core bench's circuit in plain ngspice, mismatch off). Thirty
+more devices in the leakage replica on r1 (156 against the slope tree's 126) leave VREF flat there
+at both corners, and the nominal bow fell from 4.2 to 1.3 ppm/C (``signoff sim
+signoff/bandgap.toml core --corner tt --samples 10``, nominal run of each sample).
+
+Start-up slower with the degenerated core
+-----------------------------------------
+
+The degenerated legs need about 0.1 V more swing of their gate between no current and full current,
+and A2 slews g1 at about 1.3 mV/us with its 25 nA first stage. At tt VREF reaches its final 0.602 V
+only about 165 us after the supply ramp starts, so the function bench, which reads VREF from 140 to
+150 us, reads 0.5918 V (``signoff sim signoff/bandgap.toml function --corner tt``, and the same deck
+run to 600 us). The core is not changed for it; the amplifier's slew boost is the fix.

@@ -126,3 +126,44 @@ def test_headroom_wrong_temperature_fails(tmp_path, monkeypatch):
     (tmp_path / "headroom_nets_27c.txt").write_text(" 25 0.7 25 0.5 25 0.55 25 0.6\n")
     with pytest.raises(bench.BenchError, match="27 C"):
         bench.headroom(SimpleNamespace(folder=tmp_path))
+
+
+# slope code offset of the nominal die
+
+def nominal_sweep(slope, curvature=0.0):
+    temps = [-40.0, -10.0, 27.0, 60.0, 90.0, 125.0]
+    vbe2 = [0.68 - 2e-3 * (t - 27.0) for t in temps]
+    vref = [0.6 + slope * (t - 27.0) + curvature * (t - 42.5) ** 2 for t in temps]
+    return temps, vref, vbe2
+
+
+def test_slope_offset_known_answer():
+    # a step of 1 mV per code carries -2.94 uV/C, so +5.88 uV/C takes two codes up
+    temps, vref, vbe2 = nominal_sweep(5.88235e-6)
+    assert fit_trim.slope_offset(temps, vref, vbe2, 1e-3) == pytest.approx(2.0, abs=0.011)
+    temps, vref, vbe2 = nominal_sweep(-5.88235e-6)
+    assert fit_trim.slope_offset(temps, vref, vbe2, 1e-3) == pytest.approx(-2.0, abs=0.011)
+
+
+def test_slope_offset_zero_for_a_flat_sweep_with_a_bow():
+    temps, vref, vbe2 = nominal_sweep(0.0, curvature=-1e-8)
+    assert fit_trim.slope_offset(temps, vref, vbe2, 1e-3) == pytest.approx(0.0, abs=0.011)
+
+
+def test_slope_offset_out_of_reach_fails():
+    temps, vref, vbe2 = nominal_sweep(1e-4)
+    with pytest.raises(ValueError, match="slope codes"):
+        fit_trim.slope_offset(temps, vref, vbe2, 1e-3)
+
+
+def test_slope_offset_needs_27c():
+    temps, vref, vbe2 = nominal_sweep(0.0)
+    temps[2] = 28.0
+    with pytest.raises(ValueError, match="27 C"):
+        fit_trim.slope_offset(temps, vref, vbe2, 1e-3)
+
+
+def test_offset_moves_the_nominal_reading():
+    slope, mag = taps(0.036)
+    values = fit_trim.design_values(0.6, 0.66, 0.68, 0.6015, -2e-3, slope, mag, offset=1.5)
+    assert values["vref_nom"] == pytest.approx(0.6 + 1.5 * 0.0015, rel=1e-12)

@@ -223,7 +223,7 @@ C {lab_pin.sym} 820 620 0 1 {name=lb20 lab=rss}
 C {lab_pin.sym} 820 650 0 1 {name=lb21 lab=VDD}
 C {lab_pin.sym} 820 680 0 1 {name=lb22 lab=vcn_core}
 T {the core's g2 unit} 840 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MRNC W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MRNC W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 750 0 0 {name=lb23 lab=vcn_core}
 C {lab_pin.sym} 820 720 0 1 {name=lb24 lab=vcn_core}
 C {lab_pin.sym} 820 750 0 1 {name=lb25 lab=VSS}

@@ -211,116 +211,134 @@ C {lab_pin.sym} 3320 -750 0 1 {name=lm124 lab=VDD}
 C {lab_pin.sym} 3320 -720 0 1 {name=lm125 lab=iout}
 T {I2 into R2, 10 units} 4400 -1300 0 0 0.25 0.25 {}
 T {10 units at I2/10, about 0.19 uA: two legs of 4800 um2} 4400 -1270 0 0 0.18 0.18 {}
-T {2 strings of 12 (6 units): I Rs = 0.165 Vbe2, 0.11 V at tt, 0.15 V at ss, -40 C} 4400 -1248 0 0 0.18 0.18 {}
-T {I2 copy 0.09% sigma, 0.07 from Vt and 0.055 from the networks} 4400 -1226 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 -1050 0 0 {name=RG2RA[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4400 -1080 0 1 {name=lm126 lab=VDD,rg2ra[10:0]}
-C {lab_pin.sym} 4400 -1020 0 1 {name=lm127 lab=rg2ra[10:0],s2r}
+T {4 strings of 24 (6 units): I Rs = 0.165 Vbe2, 0.11 V at tt, 0.15 V at ss, -40 C} 4400 -1248 0 0 0.18 0.18 {}
+T {I2 copy 0.08% sigma, 0.07 from Vt and 0.04 from the networks; 96 units} 4400 -1226 0 0 0.18 0.18 {}
+T {per leg, because the networks' share of a copy error falls with temperature} 4400 -1204 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -1050 0 0 {name=RG2RA[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 -1080 0 1 {name=lm126 lab=VDD,rg2ra[22:0]}
+C {lab_pin.sym} 4400 -1020 0 1 {name=lm127 lab=rg2ra[22:0],s2r}
 C {lab_pin.sym} 4380 -1050 0 0 {name=lm128 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4500 -1050 0 0 {name=RG2RB[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4500 -1080 0 1 {name=lm129 lab=VDD,rg2rb[10:0]}
-C {lab_pin.sym} 4500 -1020 0 1 {name=lm130 lab=rg2rb[10:0],s2r}
+C {sky130_fd_pr/res_high_po.sym} 4500 -1050 0 0 {name=RG2RB[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4500 -1080 0 1 {name=lm129 lab=VDD,rg2rb[22:0]}
+C {lab_pin.sym} 4500 -1020 0 1 {name=lm130 lab=rg2rb[22:0],s2r}
 C {lab_pin.sym} 4480 -1050 0 0 {name=lm131 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4600 -1050 0 0 {name=RG2RC[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 -1080 0 1 {name=lm132 lab=VDD,rg2rc[22:0]}
+C {lab_pin.sym} 4600 -1020 0 1 {name=lm133 lab=rg2rc[22:0],s2r}
+C {lab_pin.sym} 4580 -1050 0 0 {name=lm134 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4700 -1050 0 0 {name=RG2RD[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4700 -1080 0 1 {name=lm135 lab=VDD,rg2rd[22:0]}
+C {lab_pin.sym} 4700 -1020 0 1 {name=lm136 lab=rg2rd[22:0],s2r}
+C {lab_pin.sym} 4680 -1050 0 0 {name=lm137 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -850 0 0 {name=MG2R[9:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4380 -850 0 0 {name=lm132 lab=g2}
-C {lab_pin.sym} 4420 -880 0 1 {name=lm133 lab=s2r}
-C {lab_pin.sym} 4420 -850 0 1 {name=lm134 lab=VDD}
-C {lab_pin.sym} 4420 -820 0 1 {name=lm135 lab=dr2}
+C {lab_pin.sym} 4380 -850 0 0 {name=lm138 lab=g2}
+C {lab_pin.sym} 4420 -880 0 1 {name=lm139 lab=s2r}
+C {lab_pin.sym} 4420 -850 0 1 {name=lm140 lab=VDD}
+C {lab_pin.sym} 4420 -820 0 1 {name=lm141 lab=dr2}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -750 0 0 {name=MCG2R[9:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4380 -750 0 0 {name=lm136 lab=vcp}
-C {lab_pin.sym} 4420 -780 0 1 {name=lm137 lab=dr2}
-C {lab_pin.sym} 4420 -750 0 1 {name=lm138 lab=VDD}
-C {lab_pin.sym} 4420 -720 0 1 {name=lm139 lab=r2_drive}
-T {I2 into the sink, 10 units} 4900 -1300 0 0 0.25 0.25 {}
-T {2 strings of 12, as the R2 leg} 4900 -1270 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 4900 -1050 0 0 {name=RG2SA[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4900 -1080 0 1 {name=lm140 lab=VDD,rg2sa[10:0]}
-C {lab_pin.sym} 4900 -1020 0 1 {name=lm141 lab=rg2sa[10:0],s2s}
-C {lab_pin.sym} 4880 -1050 0 0 {name=lm142 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5000 -1050 0 0 {name=RG2SB[11:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5000 -1080 0 1 {name=lm143 lab=VDD,rg2sb[10:0]}
-C {lab_pin.sym} 5000 -1020 0 1 {name=lm144 lab=rg2sb[10:0],s2s}
-C {lab_pin.sym} 4980 -1050 0 0 {name=lm145 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 -850 0 0 {name=MG2S[9:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4880 -850 0 0 {name=lm146 lab=g2}
-C {lab_pin.sym} 4920 -880 0 1 {name=lm147 lab=s2s}
-C {lab_pin.sym} 4920 -850 0 1 {name=lm148 lab=VDD}
-C {lab_pin.sym} 4920 -820 0 1 {name=lm149 lab=ds2}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 -750 0 0 {name=MCG2S[9:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4880 -750 0 0 {name=lm150 lab=vcp}
-C {lab_pin.sym} 4920 -780 0 1 {name=lm151 lab=ds2}
-C {lab_pin.sym} 4920 -750 0 1 {name=lm152 lab=VDD}
-C {lab_pin.sym} 4920 -720 0 1 {name=lm153 lab=nd}
-T {sink input, diode at nd, 5 units} 5400 -500 0 0 0.25 0.25 {}
-T {unit W=12 L=12 (144 um2) at I2/5, about 0.38 uA: Id/gm 48 mV} 5400 -470 0 0 0.18 0.18 {}
-T {3 strings of 27 (9 units): I Rs 0.17 V at tt, 0.21 V at ss, -40 C} 5400 -448 0 0 0.18 0.18 {}
-T {n I2 copy 0.08% sigma, 0.066 from Vt and 0.043 from the networks} 5400 -426 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -300 0 0 {name=MCN[4:0] W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5380 -300 0 0 {name=lm154 lab=vcn}
-C {lab_pin.sym} 5420 -330 0 1 {name=lm155 lab=nd}
-C {lab_pin.sym} 5420 -300 0 1 {name=lm156 lab=VSS}
-C {lab_pin.sym} 5420 -270 0 1 {name=lm157 lab=ns}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -200 0 0 {name=MN[4:0] W=12 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5380 -200 0 0 {name=lm158 lab=nd}
-C {lab_pin.sym} 5420 -230 0 1 {name=lm159 lab=ns}
-C {lab_pin.sym} 5420 -200 0 1 {name=lm160 lab=VSS}
-C {lab_pin.sym} 5420 -170 0 1 {name=lm161 lab=sn}
-C {sky130_fd_pr/res_high_po.sym} 5400 -50 0 0 {name=RNA[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5400 -80 0 1 {name=lm162 lab=sn,rna[25:0]}
-C {lab_pin.sym} 5400 -20 0 1 {name=lm163 lab=rna[25:0],VSS}
-C {lab_pin.sym} 5380 -50 0 0 {name=lm164 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5500 -50 0 0 {name=RNB[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5500 -80 0 1 {name=lm165 lab=sn,rnb[25:0]}
-C {lab_pin.sym} 5500 -20 0 1 {name=lm166 lab=rnb[25:0],VSS}
-C {lab_pin.sym} 5480 -50 0 0 {name=lm167 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5600 -50 0 0 {name=RNC[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5600 -80 0 1 {name=lm168 lab=sn,rnc[25:0]}
-C {lab_pin.sym} 5600 -20 0 1 {name=lm169 lab=rnc[25:0],VSS}
-C {lab_pin.sym} 5580 -50 0 0 {name=lm170 lab=VSS}
-T {sink output n I2, 18 units} 6000 -500 0 0 0.25 0.25 {}
-T {4 strings of 10 (2.5 units)} 6000 -470 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 -300 0 0 {name=MCNO[17:0] W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5980 -300 0 0 {name=lm171 lab=vcn}
-C {lab_pin.sym} 6020 -330 0 1 {name=lm172 lab=iout}
-C {lab_pin.sym} 6020 -300 0 1 {name=lm173 lab=VSS}
-C {lab_pin.sym} 6020 -270 0 1 {name=lm174 lab=nso}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 -200 0 0 {name=MNO[17:0] W=12 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5980 -200 0 0 {name=lm175 lab=nd}
-C {lab_pin.sym} 6020 -230 0 1 {name=lm176 lab=nso}
-C {lab_pin.sym} 6020 -200 0 1 {name=lm177 lab=VSS}
-C {lab_pin.sym} 6020 -170 0 1 {name=lm178 lab=sno}
-C {sky130_fd_pr/res_high_po.sym} 6000 -50 0 0 {name=RNOA[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6000 -80 0 1 {name=lm179 lab=sno,rnoa[8:0]}
-C {lab_pin.sym} 6000 -20 0 1 {name=lm180 lab=rnoa[8:0],VSS}
-C {lab_pin.sym} 5980 -50 0 0 {name=lm181 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 6100 -50 0 0 {name=RNOB[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6100 -80 0 1 {name=lm182 lab=sno,rnob[8:0]}
-C {lab_pin.sym} 6100 -20 0 1 {name=lm183 lab=rnob[8:0],VSS}
-C {lab_pin.sym} 6080 -50 0 0 {name=lm184 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 6200 -50 0 0 {name=RNOC[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6200 -80 0 1 {name=lm185 lab=sno,rnoc[8:0]}
-C {lab_pin.sym} 6200 -20 0 1 {name=lm186 lab=rnoc[8:0],VSS}
-C {lab_pin.sym} 6180 -50 0 0 {name=lm187 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 6300 -50 0 0 {name=RNOD[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6300 -80 0 1 {name=lm188 lab=sno,rnod[8:0]}
-C {lab_pin.sym} 6300 -20 0 1 {name=lm189 lab=rnod[8:0],VSS}
-C {lab_pin.sym} 6280 -50 0 0 {name=lm190 lab=VSS}
+C {lab_pin.sym} 4380 -750 0 0 {name=lm142 lab=vcp}
+C {lab_pin.sym} 4420 -780 0 1 {name=lm143 lab=dr2}
+C {lab_pin.sym} 4420 -750 0 1 {name=lm144 lab=VDD}
+C {lab_pin.sym} 4420 -720 0 1 {name=lm145 lab=r2_drive}
+T {I2 into the sink, 10 units} 5100 -1300 0 0 0.25 0.25 {}
+T {4 strings of 24, as the R2 leg} 5100 -1270 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 -1050 0 0 {name=RG2SA[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5100 -1080 0 1 {name=lm146 lab=VDD,rg2sa[22:0]}
+C {lab_pin.sym} 5100 -1020 0 1 {name=lm147 lab=rg2sa[22:0],s2s}
+C {lab_pin.sym} 5080 -1050 0 0 {name=lm148 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5200 -1050 0 0 {name=RG2SB[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5200 -1080 0 1 {name=lm149 lab=VDD,rg2sb[22:0]}
+C {lab_pin.sym} 5200 -1020 0 1 {name=lm150 lab=rg2sb[22:0],s2s}
+C {lab_pin.sym} 5180 -1050 0 0 {name=lm151 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5300 -1050 0 0 {name=RG2SC[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5300 -1080 0 1 {name=lm152 lab=VDD,rg2sc[22:0]}
+C {lab_pin.sym} 5300 -1020 0 1 {name=lm153 lab=rg2sc[22:0],s2s}
+C {lab_pin.sym} 5280 -1050 0 0 {name=lm154 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5400 -1050 0 0 {name=RG2SD[23:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -1080 0 1 {name=lm155 lab=VDD,rg2sd[22:0]}
+C {lab_pin.sym} 5400 -1020 0 1 {name=lm156 lab=rg2sd[22:0],s2s}
+C {lab_pin.sym} 5380 -1050 0 0 {name=lm157 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -850 0 0 {name=MG2S[9:0] W=48 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5080 -850 0 0 {name=lm158 lab=g2}
+C {lab_pin.sym} 5120 -880 0 1 {name=lm159 lab=s2s}
+C {lab_pin.sym} 5120 -850 0 1 {name=lm160 lab=VDD}
+C {lab_pin.sym} 5120 -820 0 1 {name=lm161 lab=ds2}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -750 0 0 {name=MCG2S[9:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5080 -750 0 0 {name=lm162 lab=vcp}
+C {lab_pin.sym} 5120 -780 0 1 {name=lm163 lab=ds2}
+C {lab_pin.sym} 5120 -750 0 1 {name=lm164 lab=VDD}
+C {lab_pin.sym} 5120 -720 0 1 {name=lm165 lab=nd}
+T {sink input, diode at nd, 5 units} 5800 -500 0 0 0.25 0.25 {}
+T {unit W=24 L=12 (288 um2) at I2/5, about 0.38 uA: Id/gm 48 mV} 5800 -470 0 0 0.18 0.18 {}
+T {3 strings of 27 (9 units): I Rs 0.17 V at tt, 0.21 V at ss, -40 C} 5800 -448 0 0 0.18 0.18 {}
+T {n I2 copy 0.06% sigma, 0.047 from Vt and 0.043 from the networks; the area} 5800 -426 0 0 0.18 0.18 {}
+T {halves the change of its Vt share from -40 to 125 C, which no trim removes} 5800 -404 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -300 0 0 {name=MCN[4:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5780 -300 0 0 {name=lm166 lab=vcn}
+C {lab_pin.sym} 5820 -330 0 1 {name=lm167 lab=nd}
+C {lab_pin.sym} 5820 -300 0 1 {name=lm168 lab=VSS}
+C {lab_pin.sym} 5820 -270 0 1 {name=lm169 lab=ns}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -200 0 0 {name=MN[4:0] W=24 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5780 -200 0 0 {name=lm170 lab=nd}
+C {lab_pin.sym} 5820 -230 0 1 {name=lm171 lab=ns}
+C {lab_pin.sym} 5820 -200 0 1 {name=lm172 lab=VSS}
+C {lab_pin.sym} 5820 -170 0 1 {name=lm173 lab=sn}
+C {sky130_fd_pr/res_high_po.sym} 5800 -50 0 0 {name=RNA[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5800 -80 0 1 {name=lm174 lab=sn,rna[25:0]}
+C {lab_pin.sym} 5800 -20 0 1 {name=lm175 lab=rna[25:0],VSS}
+C {lab_pin.sym} 5780 -50 0 0 {name=lm176 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 5900 -50 0 0 {name=RNB[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5900 -80 0 1 {name=lm177 lab=sn,rnb[25:0]}
+C {lab_pin.sym} 5900 -20 0 1 {name=lm178 lab=rnb[25:0],VSS}
+C {lab_pin.sym} 5880 -50 0 0 {name=lm179 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6000 -50 0 0 {name=RNC[26:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6000 -80 0 1 {name=lm180 lab=sn,rnc[25:0]}
+C {lab_pin.sym} 6000 -20 0 1 {name=lm181 lab=rnc[25:0],VSS}
+C {lab_pin.sym} 5980 -50 0 0 {name=lm182 lab=VSS}
+T {sink output n I2, 18 units} 6400 -500 0 0 0.25 0.25 {}
+T {4 strings of 10 (2.5 units)} 6400 -470 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 -300 0 0 {name=MCNO[17:0] W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6380 -300 0 0 {name=lm183 lab=vcn}
+C {lab_pin.sym} 6420 -330 0 1 {name=lm184 lab=iout}
+C {lab_pin.sym} 6420 -300 0 1 {name=lm185 lab=VSS}
+C {lab_pin.sym} 6420 -270 0 1 {name=lm186 lab=nso}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 -200 0 0 {name=MNO[17:0] W=24 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6380 -200 0 0 {name=lm187 lab=nd}
+C {lab_pin.sym} 6420 -230 0 1 {name=lm188 lab=nso}
+C {lab_pin.sym} 6420 -200 0 1 {name=lm189 lab=VSS}
+C {lab_pin.sym} 6420 -170 0 1 {name=lm190 lab=sno}
+C {sky130_fd_pr/res_high_po.sym} 6400 -50 0 0 {name=RNOA[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6400 -80 0 1 {name=lm191 lab=sno,rnoa[8:0]}
+C {lab_pin.sym} 6400 -20 0 1 {name=lm192 lab=rnoa[8:0],VSS}
+C {lab_pin.sym} 6380 -50 0 0 {name=lm193 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6500 -50 0 0 {name=RNOB[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6500 -80 0 1 {name=lm194 lab=sno,rnob[8:0]}
+C {lab_pin.sym} 6500 -20 0 1 {name=lm195 lab=rnob[8:0],VSS}
+C {lab_pin.sym} 6480 -50 0 0 {name=lm196 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6600 -50 0 0 {name=RNOC[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6600 -80 0 1 {name=lm197 lab=sno,rnoc[8:0]}
+C {lab_pin.sym} 6600 -20 0 1 {name=lm198 lab=rnoc[8:0],VSS}
+C {lab_pin.sym} 6580 -50 0 0 {name=lm199 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6700 -50 0 0 {name=RNOD[9:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6700 -80 0 1 {name=lm200 lab=sno,rnod[8:0]}
+C {lab_pin.sym} 6700 -20 0 1 {name=lm201 lab=rnod[8:0],VSS}
+C {lab_pin.sym} 6680 -50 0 0 {name=lm202 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2300 250 0 0 {name=R0PA[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 220 0 1 {name=lm191 lab=r0p,r0p0[1:0]}
-C {lab_pin.sym} 2300 280 0 1 {name=lm192 lab=r0p0[1:0],ve0}
-C {lab_pin.sym} 2280 250 0 0 {name=lm193 lab=VSS}
+C {lab_pin.sym} 2300 220 0 1 {name=lm203 lab=r0p,r0p0[1:0]}
+C {lab_pin.sym} 2300 280 0 1 {name=lm204 lab=r0p0[1:0],ve0}
+C {lab_pin.sym} 2280 250 0 0 {name=lm205 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2400 250 0 0 {name=R0PB[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 220 0 1 {name=lm194 lab=r0p,r0p1[1:0]}
-C {lab_pin.sym} 2400 280 0 1 {name=lm195 lab=r0p1[1:0],ve0}
-C {lab_pin.sym} 2380 250 0 0 {name=lm196 lab=VSS}
+C {lab_pin.sym} 2400 220 0 1 {name=lm206 lab=r0p,r0p1[1:0]}
+C {lab_pin.sym} 2400 280 0 1 {name=lm207 lab=r0p1[1:0],ve0}
+C {lab_pin.sym} 2380 250 0 0 {name=lm208 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2500 250 0 0 {name=R0PC[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 220 0 1 {name=lm197 lab=r0p,r0p2[1:0]}
-C {lab_pin.sym} 2500 280 0 1 {name=lm198 lab=r0p2[1:0],ve0}
-C {lab_pin.sym} 2480 250 0 0 {name=lm199 lab=VSS}
+C {lab_pin.sym} 2500 220 0 1 {name=lm209 lab=r0p,r0p2[1:0]}
+C {lab_pin.sym} 2500 280 0 1 {name=lm210 lab=r0p2[1:0],ve0}
+C {lab_pin.sym} 2480 250 0 0 {name=lm211 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 250 0 0 {name=R0PD[2:0] W=1.41 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 220 0 1 {name=lm200 lab=r0p,r0p3[1:0]}
-C {lab_pin.sym} 2600 280 0 1 {name=lm201 lab=r0p3[1:0],ve0}
-C {lab_pin.sym} 2580 250 0 0 {name=lm202 lab=VSS}
+C {lab_pin.sym} 2600 220 0 1 {name=lm212 lab=r0p,r0p3[1:0]}
+C {lab_pin.sym} 2600 280 0 1 {name=lm213 lab=r0p3[1:0],ve0}
+C {lab_pin.sym} 2580 250 0 0 {name=lm214 lab=VSS}
 T {R0: 5 units in series and 4 strings of 3 in parallel, the rest of R0} 2300 160 0 0 0.25 0.25 {}
 T {bipolars: collector and base on the substrate} 0 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 200 0 0 {name=Q1[3:0] model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1}
