@@ -14,14 +14,11 @@ import numpy as np
 import trim_string
 from benches.core import R1_UNITS
 from benches.measure import read_table
+from benches.trim import alter_lines, code_lines
 from model.trim import HIGHEST_CODE, NOMINAL_CODE
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = ["bandgap_bias", "bandgap_amp", "bandgap_core", "bandgap_trim", "bandgap_string"]
-
-
-def code_sources(name, code):
-    return [f"v{name}{bit} {name}{bit} 0 {1.8 if (code >> bit) & 1 else 0}" for bit in range(6)]
 
 
 def simulate(folder):
@@ -35,10 +32,13 @@ def simulate(folder):
         *[f".include {path}" for path in netlists],
         f".include {ROOT / 'spice/bandgap.spice'}",
         "vdd vdd 0 1.8",
-        *code_sources("slope", NOMINAL_CODE),
-        *code_sources("mag", NOMINAL_CODE),
+        # EN and the codes through the tester's 10 kohm, as in the trim bench: driven straight from
+        # sources, the macro's dc temperature sweep lands millivolts off at random points
+        "ven en_drive 0 1.8",
+        "ren en_drive en 10k",
+        *code_lines(NOMINAL_CODE, NOMINAL_CODE, 1.8),
         "rvbe vbe 0 1g",
-        f"xbg vdd 0 vdd {pins} vref vbe bandgap",
+        f"xbg vdd 0 en {pins} vref vbe bandgap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -46,15 +46,18 @@ def simulate(folder):
         f"wrdata {folder / 'nominal.txt'} v(vref) v(vbe) v(xbg.ve2)",
         "dc temp -40 125 5",
         f"wrdata {folder / 'sweep.txt'} v(vref) v(vbe) v(xbg.ve2)",
-        f"alter vslope0 dc=1.8",
+        *alter_lines(NOMINAL_CODE + 1, NOMINAL_CODE, 1.8),
         "dc temp 27 27 1",
         f"wrdata {table} v(vref) v(vbe) v(xbg.ve2)",
         ".endc",
         ".end",
     ]) + "\n")
+    # the kit's compatibility mode, as signoff runs it
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     log = folder / "fit.log"
     with log.open("w") as handle:
-        subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, check=True)
+        subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, check=True,
+                       cwd=folder, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     temps, vref, vbe, vbe2 = read_table(folder / "nominal.txt", 4)
     _, vref_step, _, _ = read_table(table, 4)
     sweep_temps, sweep_vref, _, sweep_vbe2 = read_table(folder / "sweep.txt", 4)
