@@ -141,3 +141,14 @@ and A2 slews g1 at about 1.3 mV/us with its 25 nA first stage. At tt VREF reache
 only about 165 us after the supply ramp starts, so the function bench, which reads VREF from 140 to
 150 us, reads 0.5918 V (``signoff sim signoff/bandgap.toml function --corner tt``, and the same deck
 run to 600 us). The core is not changed for it; the amplifier's slew boost is the fix.
+
+Design-value sweep off by millivolts
+------------------------------------
+
+The first temperature sweep that model/fit_trim.py ran to find the nominal die's flattest slope code
+drove EN and the code pins straight from voltage sources. With the degenerated core its points
+scattered by up to 5 mV (``make trim-values``, plain ngspice with the kit's compatibility mode), and
+one operating point per temperature landed on a second solution 3.5 mV low below -25 C. Driven
+through 10 kohm, as the trim bench and the tester drive them, the same sweep is smooth and agrees
+with the trim bench's own sweep at tt to the microvolt, and the fit finds +1.10 codes. The old core
+gave a smooth sweep with straight sources, so the cause of the scatter was not found.
