@@ -7,8 +7,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 TYPICAL_BENCHES := function supply line psrr noise loops startup enable trim
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
+CROSSING_BENCHES := amp function startup loops trim_low trim_high
 
-.PHONY: all netlists typical test trim-values clean
+.PHONY: all netlists typical crossings test trim-values clean
 
 all: netlists
 
@@ -45,6 +47,16 @@ typical: netlists $(PYTHON)
 	  $(WITH_VENV) signoff sim $(CONFIG) $$bench --corner tt 2>&1 | tee build/typical_$$bench.txt; \
 	  if grep -q "not measured\|SIGNOFF ERROR\|Traceback" build/typical_$$bench.txt; then status=1; fi; \
 	done; exit $$status
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI;
+# the results are recorded in doc/crossings.rst, failures too
+crossings: netlists $(PYTHON)
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  $(WITH_VENV) signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 \
+	    | tee build/crossings/$${corner}_$$bench.txt; \
+	  if grep -q "not measured\|SIGNOFF ERROR\|Traceback" build/crossings/$${corner}_$$bench.txt; then status=1; fi; \
+	done; done; exit $$status
 
 test: netlists $(PYTHON)
 	$(WITH_VENV) python -m pytest -q tests

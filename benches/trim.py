@@ -101,9 +101,9 @@ class Bench:
         deck.write_text("\n".join(lines) + "\n")
         return deck
 
-    def point(self, name):
+    def point(self, name, temp=27.0):
         path = self.folder / f"{name}.txt"
-        return ["dc temp 27 27 1", f"wrdata {path} v(vref) v(vbe)"]
+        return [f"dc temp {temp} {temp} 1", f"wrdata {path} v(vref) v(vbe)"]
 
     def sweep(self, name):
         path = self.folder / f"{name}.txt"
@@ -141,30 +141,57 @@ class Bench:
         return box_drift_ppm(list(temps) + [27.0], list(vref) + [reference]), reference
 
 
+# die temperature at insertion, known to +-0.5 C, while the procedure is told 27 C
+INSERTIONS = {"": 27.0, "_insert_low": 26.5, "_insert_high": 27.5}
+TOLD_TEMP = 27.0
+
+
 def trim(bench, values):
     nominal = procedure.NOMINAL_CODE
 
     # run 1, codes at mid-scale
-    bench.run("run1", "run 1, 27 C, mid-scale codes", bench.point("run1_27c"))
+    commands = []
+    for suffix, temp in INSERTIONS.items():
+        commands += bench.point(f"run1{suffix}_27c", temp)
+    bench.run("run1", "run 1, insertion, mid-scale codes", commands)
+    slopes = {}
+    for suffix in INSERTIONS:
+        vref, vbe = bench.reading(f"run1{suffix}_27c")
+        vbe_27c = procedure.vbe_at_27(vbe, TOLD_TEMP, values)
+        slopes[suffix] = procedure.slope_code(vref, vbe_27c, values)
     vref_untrimmed, vbe = bench.reading("run1_27c")
-    vbe_27c = procedure.vbe_at_27(vbe, 27.0, values)
-    slope = procedure.slope_code(vref_untrimmed, vbe_27c, values)
+    vbe_27c = procedure.vbe_at_27(vbe, TOLD_TEMP, values)
 
     # run 2, repeat, then slope applied
-    bench.run("run2", "run 2, 27 C, repeat and slope code",
-              bench.point("run2_repeat_27c") + alter_lines(slope, nominal, bench.vdd)
-              + bench.point("run2_slope_27c"))
+    commands = []
+    for suffix, temp in INSERTIONS.items():
+        commands += (alter_lines(nominal, nominal, bench.vdd) + bench.point(f"run2{suffix}_repeat_27c", temp)
+                     + alter_lines(slopes[suffix], nominal, bench.vdd)
+                     + bench.point(f"run2{suffix}_slope_27c", temp))
+    bench.run("run2", "run 2, repeat and slope code", commands)
     vref_repeat, _ = bench.reading("run2_repeat_27c")
     vref_slope, _ = bench.reading("run2_slope_27c")
-    mag = procedure.mag_code(vref_slope, values)
+    codes = {}
+    for suffix in INSERTIONS:
+        reading, _ = bench.reading(f"run2{suffix}_slope_27c")
+        codes[suffix] = (slopes[suffix], procedure.mag_code(reading, values))
 
-    # run 3, temperature sweeps
-    bench.run("run3", "run 3, sweeps untrimmed and trimmed",
-              bench.point("run3_untrimmed_27c") + bench.sweep("run3_untrimmed")
-              + alter_lines(slope, mag, bench.vdd)
-              + bench.point("run3_trimmed_27c") + bench.sweep("run3_trimmed"))
+    # run 3, temperature sweeps, one for each distinct pair of codes
+    commands = bench.point("run3_untrimmed_27c") + bench.sweep("run3_untrimmed")
+    swept = {}
+    for suffix, pair in codes.items():
+        if pair not in swept.values():
+            commands += (alter_lines(*pair, bench.vdd) + bench.point(f"run3_trimmed{suffix}_27c")
+                         + bench.sweep(f"run3_trimmed{suffix}"))
+            swept[suffix] = pair
+    bench.run("run3", "run 3, sweeps untrimmed and trimmed", commands)
     drift_untrimmed, _ = bench.drift("run3_untrimmed_27c", "run3_untrimmed")
-    drift, vref_27c = bench.drift("run3_trimmed_27c", "run3_trimmed")
+    drifts = {}
+    for suffix, pair in codes.items():
+        owner = next(name for name, swept_pair in swept.items() if swept_pair == pair)
+        drifts[suffix] = bench.drift(f"run3_trimmed{owner}_27c", f"run3_trimmed{owner}")
+    drift, vref_27c = drifts[""]
+    slope, mag = codes[""]
 
     return {
         "drift_ppm": drift,
@@ -176,6 +203,12 @@ def trim(bench, values):
         "repeat_uv": abs(vref_repeat - vref_untrimmed) * 1e6,
         "vbe_27c": vbe_27c,
         "vref_slope_27c": vref_slope,
+        "drift_insert_low_ppm": drifts["_insert_low"][0],
+        "drift_insert_high_ppm": drifts["_insert_high"][0],
+        "vref_insert_low_27c": drifts["_insert_low"][1],
+        "vref_insert_high_27c": drifts["_insert_high"][1],
+        "slope_code_insert_low": codes["_insert_low"][0],
+        "slope_code_insert_high": codes["_insert_high"][0],
     }
 
 
