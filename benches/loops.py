@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, corner_frequency, phase_margin, read_table, tian_loop_gain
+from measure import MeasureError, corner_frequency, gain_margin, phase_margin, read_table, tian_loop_gain
 
 LOOPS = ("ptat", "ctat1", "ctat2")
 
@@ -23,9 +23,12 @@ def main():
     for name in LOOPS:
         freq, gain = loop_gain(name)
         crossover, margin = phase_margin(freq, gain)
+        phase_crossing, gain_margin_db = gain_margin(freq, gain)
         print(f"dc_gain_{name}_db = {20 * np.log10(abs(gain[0])):.4g}")
         print(f"crossover_{name}_khz = {crossover / 1e3:.4g}")
         print(f"pm_{name}_deg = {margin:.4g}")
+        print(f"gm_{name}_db = {gain_margin_db:.4g}")
+        print(f"phase_crossing_{name}_khz = {phase_crossing / 1e3:.4g}")
         if name != "ptat":
             # gate to R-node transfer in the voltage run: the pfet's gm is flat, so its
             # corner is the R-node pole

@@ -193,3 +193,34 @@ def corner_frequency(freq, response):
     lower = upper - 1
     fraction = (math.log(magnitude[lower]) - math.log(level)) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
     return math.exp(math.log(freq[lower]) + fraction * (math.log(freq[upper]) - math.log(freq[lower])))
+
+
+def gain_margin(freq, loop_gain):
+    """Return (frequency, margin in dB) where the phase of T first reaches -180 degrees.
+
+    T is the return ratio of phase_margin, closed loop near 1/(1+T). The phase of the
+    first point is taken in (-225, 135], so a loop whose sign is swapped starts at or
+    beyond -180 degrees; such a loop, or one that never reaches -180, has no margin.
+    """
+    freq, loop_gain = _vectors(np.asarray(freq, float), np.asarray(loop_gain, complex))
+    _increasing(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("the loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase = phase - 360.0 * math.floor((phase[0] + 225.0) / 360.0)
+    if phase[0] <= -180.0:
+        raise MeasureError("the loop gain starts at or beyond -180 degrees")
+    beyond = np.flatnonzero(phase <= -180.0)
+    if len(beyond) == 0:
+        raise MeasureError("the phase never reaches -180 degrees")
+
+    # interpolate log|T| against log f at the phase crossing
+    upper = beyond[0]
+    lower = upper - 1
+    fraction = (phase[lower] + 180.0) / (phase[lower] - phase[upper])
+    log_f = math.log(freq[lower]) + fraction * (math.log(freq[upper]) - math.log(freq[lower]))
+    log_m = math.log(magnitude[lower]) + fraction * (math.log(magnitude[upper]) - math.log(magnitude[lower]))
+    return math.exp(log_f), float(-20.0 * log_m / math.log(10.0))

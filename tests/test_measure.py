@@ -160,6 +160,46 @@ def test_phase_margin_rejects():
         phase_margin(freq[::-1], poles(freq, 1e4, 10.0)[::-1])
 
 
+
+# gain_margin
+
+def test_gain_margin_three_equal_poles():
+    # the phase reaches -180 degrees where each pole gives 60, at sqrt(3) times the corner,
+    # and |T| there is 2 / 8, a margin of 4
+    freq = np.logspace(0, 8, 161)
+    found, margin = measure.gain_margin(freq, poles(freq, 2.0, 1e3, 1e3, 1e3))
+    assert found == pytest.approx(math.sqrt(3) * 1e3, rel=0.01)
+    assert margin == pytest.approx(20 * math.log10(4), abs=0.1)
+    _, doubled = measure.gain_margin(freq, poles(freq, 4.0, 1e3, 1e3, 1e3))
+    assert doubled == pytest.approx(margin - 20 * math.log10(2), abs=0.1)
+
+
+def test_gain_margin_of_an_integrating_loop():
+    # an integrator with two poles at 1e4 and 1e5 reaches -180 degrees at sqrt(1e9)
+    freq = np.logspace(0, 8, 321)
+    loop = 1e4 / (1j * freq) / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / 1e5))
+    found, margin = measure.gain_margin(freq, loop)
+    expected = abs(1e4 / (1j * 31622.8) / ((1 + 3.16228j) * (1 + 0.316228j)))
+    assert found == pytest.approx(math.sqrt(1e9), rel=0.01)
+    assert margin == pytest.approx(-20 * math.log10(expected), abs=0.1)
+
+
+def test_gain_margin_rejects():
+    freq = np.logspace(0, 8, 161)
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        measure.gain_margin(freq, poles(freq, 1e4, 10.0, 1e5))
+    with pytest.raises(MeasureError, match="starts at or beyond -180"):
+        measure.gain_margin(freq, -poles(freq, 2.0, 1e3, 1e3, 1e3))
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.gain_margin(freq[::-1], poles(freq, 2.0, 1e3, 1e3, 1e3)[::-1])
+    with pytest.raises(MeasureError, match="not finite"):
+        loop = poles(freq, 2.0, 1e3, 1e3, 1e3)
+        loop[40] = np.nan
+        measure.gain_margin(freq, loop)
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.gain_margin(freq, poles(freq, 2.0, 1e3, 1e3, 1e3)[:-1])
+
+
 # tian_loop_gain
 
 def probe_runs(freq, transconductance):
