@@ -1,95 +1,86 @@
-amplifier open-loop gain, input pair handover and supply current
+amplifier offset, gain, input pair handover and supply current, A1 and A2/A3 sizes
 
-* bias nets from 0.5 uA into the reference diodes
-vbias bias 0 {vdd}
-ibn bias vbn 0.5u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
-icn bias vcn 0.5u
-xcn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8
-ibp vbp 0 0.5u
-xbp vbp vbp bias bias sky130_fd_pr__pfet_01v8 w=2 l=4
-icp vcp 0 0.5u
-xcp vcp vcp bias bias sky130_fd_pr__pfet_01v8 w=1 l=8
-
-* amplifier under test
+* bias from the macro's own bias cell, enabled by logic through its source resistance
 vsupply vdd 0 {vdd}
-venb enb 0 0
-xamp vdd 0 inp inn out vbn vbp vcn vcp enb bandgap_amp wpair=150 wcap=85
-cload out 0 9p
+ren vdd en 20k
+xbias vdd 0 en vbn vbp vcn vcp enb gate gate gate ve1 bandgap_bias
+* the bias senses the core through gp; the gate nets sit near their operating level
+vgate gate 0 {vdd - 1.2}
+rve1 ve1 0 1meg
 
-* inputs and output servo
+* input common mode follows Vbe1 of the core, output the core's gate nets
+vcm cm_shift 0 0
+bcm cm cm_shift v = 0.667 - 0.0015 * (temper - 27)
+vtarget target 0 {vdd - 1.2}
+
+* A1 size, the PTAT loop
+vsupply1 vdd vdd1 0
+xa1 vdd1 0 inp1 inn1 out1 vbn vbp vcn vcp enb bandgap_amp wpair=500 wcap=36
+cload1 out1 0 9p
+vinn1 inn1 cm 0
 * The servo holds out at the target through a 1e15 s low-pass, so every
 * analysis above a nanohertz sees the open loop.
-vcm cm 0 0.65
-vinn inn cm 0
-vtarget target 0 0.9
-rservo out lowpass 1e12
-cservo lowpass 0 1e3
-eservo drive cm target lowpass 1
-vac inp drive dc 0 ac 1
+rservo1 out1 lowpass1 1e12
+cservo1 lowpass1 0 1e3
+eservo1 drive1 cm target lowpass1 1
+vac1 inp1 drive1 dc 0 ac 1
+
+* A2 and A3 size, the CTAT loops
+vsupply2 vdd vdd2 0
+xa23 vdd2 0 inp2 inn2 out2 vbn vbp vcn vcp enb bandgap_amp wpair=150 wcap=90
+cload2 out2 0 9p
+vinn2 inn2 cm 0
+rservo2 out2 lowpass2 1e12
+cservo2 lowpass2 0 1e3
+eservo2 drive2 cm target lowpass2 1
+vac2 inp2 drive2 dc 0 ac 0
 
 .control
 set num_threads=1
-save out inp inn i(vsupply) vdd
 
-* supply current and offset at 0.65 V common mode
+* offset and supply current at the macro's common mode
 op
-let idd_ua = -i(vsupply) * 1e6
-echo "idd_ua = $&idd_ua"
+let shift_low = 0.45 - v(cm)
+let shift_high = 0.9 - v(cm)
+set shift_low = "$&shift_low"
+set shift_high = "$&shift_high"
+let offset_a1 = (v(inp1) - v(inn1)) * 1e3
+let offset_a23 = (v(inp2) - v(inn2)) * 1e3
+let idd_a1 = i(vsupply1) * 1e6
+let idd_a23 = i(vsupply2) * 1e6
+echo "offset_a1_mv = $&offset_a1"
+echo "offset_a23_mv = $&offset_a23"
+echo "idd_a1_ua = $&idd_a1"
+echo "idd_a23_ua = $&idd_a23"
 
-* input offset, signed so that mismatch samples give its sigma
-let offset_mv = (v(inp) - v(inn)) * 1e3
-echo "offset_mv = $&offset_mv"
-let supply = v(vdd)
-let low_target = 0.3
-let mid_target = supply / 2
-let top_target = supply - 0.5
-set targets = ( "$&low_target" "$&mid_target" "$&top_target" )
-set vddv = "$&supply"
+* open-loop gain, each instance in turn
+ac dec 5 1m 10meg
+let gain_a1 = db(abs(v(out1)[0]))
+meas ac ugf_a1_hz when vdb(out1)=0
+echo "gain_a1_db = $&gain_a1"
+alter @vac1[acmag] = 0
+alter @vac2[acmag] = 1
+ac dec 5 1m 10meg
+let gain_a23 = db(abs(v(out2)[0]))
+meas ac ugf_a23_hz when vdb(out2)=0
+echo "gain_a23_db = $&gain_a23"
 
-* open-loop gain across the output range
-set gain_min = 1e9
-foreach target_now $targets
-  alter vtarget dc = $target_now
-  ac dec 10 1m 100meg
-  let gain_now = db(abs(v(out)[0]))
-  meas ac ugf_hz when vdb(out)=0
-  let phase_deg = 180 + 180 / pi * cph(v(out))
-  meas ac pm_deg find phase_deg at=ugf_hz
-  let ugf_khz = ugf_hz / 1000
-  echo "gain_db_at_$target_now = $&gain_now"
-  echo "ugf_khz_at_$target_now = $&ugf_khz"
-  echo "pm_deg_at_$target_now = $&pm_deg"
-  if gain_now < $gain_min
-    set gain_min = "$&gain_now"
-  end
+* share of the start-up pfet pair in the input gm over the working common mode
+save @m.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xa1.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xa1.xm15.msky130_fd_pr__pfet_01v8[gm] @m.xa1.xm16.msky130_fd_pr__pfet_01v8[gm]
+save @m.xa23.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xa23.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xa23.xm15.msky130_fd_pr__pfet_01v8[gm] @m.xa23.xm16.msky130_fd_pr__pfet_01v8[gm]
+dc vcm $shift_low $shift_high 0.015
+let lvt_a1 = @m.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xa1.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let pfet_a1 = @m.xa1.xm15.msky130_fd_pr__pfet_01v8[gm] + @m.xa1.xm16.msky130_fd_pr__pfet_01v8[gm]
+let lvt_a23 = @m.xa23.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xa23.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let pfet_a23 = @m.xa23.xm15.msky130_fd_pr__pfet_01v8[gm] + @m.xa23.xm16.msky130_fd_pr__pfet_01v8[gm]
+let share = 100 * vecmax(pfet_a1 / (pfet_a1 + lvt_a1))
+let share_a23 = 100 * vecmax(pfet_a23 / (pfet_a23 + lvt_a23))
+if share_a23 > share
+  let share = share_a23
 end
-echo "gain_db = $gain_min"
-
-* handover of the input pairs
-* The share is taken from the device gm, because the pfet tail no longer
-* matches the lvt tail and the tail node tracks the pair only roughly.
-alter vtarget dc = 0.9
-save @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-save @m.xamp.xm15.msky130_fd_pr__pfet_01v8[gm] @m.xamp.xm16.msky130_fd_pr__pfet_01v8[gm]
-dc vcm 0.45 0.9 0.005
-let gm_lvt = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_pfet = @m.xamp.xm15.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xm16.msky130_fd_pr__pfet_01v8[gm]
-let share_pct = 100 * gm_pfet / (gm_pfet + gm_lvt)
-let pfet_share_max_pct = vecmax(share_pct)
-echo "pfet_share_max_pct = $&pfet_share_max_pct"
-
-* output swing
-alter vcm dc = 0.65
-alter eservo gain = 0
-alter vac dc = -0.02
-op
-let out_low_v = v(out)
-echo "out_low_v = $&out_low_v"
-alter vac dc = 0.02
-op
-let headroom_high_v = $vddv - v(out)
-echo "headroom_high_v = $&headroom_high_v"
+echo "pfet_share_max_pct = $&share"
 .endc
 
 .end

@@ -101,3 +101,44 @@ The rows settle and settle_enable are not met. Three attempts are recorded here.
    startup bench at tt on a copy with the boost). A1's folding nodes
    still recharge through a few tens of nanoamperes after power-up. The boost was not taken into the
    design, because it still misses the row and was not checked at ss_cold and ff_hot.
+
+Amplifier offset bounded by the first-stage mirror
+--------------------------------------------------
+
+The amplifier bench over 20 samples gives 1.19 mV (A1 size) and 1.07 mV (A2/A3 size) at tt,
+27 C (``signoff sim signoff/bandgap.toml amp_offset --corner tt --samples 20``). By Pelgrom
+arithmetic the pairs give 0.17 and 0.32 mV; the nfet mirror (W=1 L=20, two in series, 22 nA,
+gm/Id 16) gives about 0.67 mV and the folding pfets (W=4 L=20, four in series, 34 nA, gm/Id 11)
+about 0.43 mV. Three larger first stages were tried on a copy of the amplifier in plain ngspice
+runs of the macro, typical and both extremes; none was taken into the schematic.
+
+#. Long strongly inverted loads (L up to 480 um) with the mirror gate driven by an lvt follower.
+   The loads' transit frequency is a few kilohertz, so the follower loop rang at 100 kHz
+   (node_a 23 dB above its low-frequency level) and the PTAT loop fell to 24 degrees at tt.
+#. Folding pfets of W=40 (A1) and W=4.4 (A2, A3), L=160, from vbp, an A1 first stage six times
+   larger with a 15.5 pF Miller capacitor, mirror W=4 (A1) and W=1 (A2, A3), L=40. A1 reached
+   0.141 mV at tt, 27 C and 0.186 mV at ff, 125 C over 20 samples, with the PTAT loop at 65 to
+   69 degrees; A2 and A3 stayed at 0.44 mV with 600 um2 pairs, and 0.31 mV with 1000 um2 pairs
+   cost pm_ctat2 40 to 55 degrees. The folding gates add about eight times the present
+   capacitance to vbp, whose settling then starves the folding nodes: neither the startup nor
+   the enable record settled within its length at tt.
+#. The same with the tail mirrored from a vbp-biased reference so that the folding current
+   tracks it: the operating point at ss, -40 C fell into a state with VREF at 1.12 V.
+
+At the A2 and A3 transconductance that the CTAT loops allow (about 0.4 uS), a mirror whose
+pole lies above the loop crossover carries at least 0.1 to 0.2 mV of offset whatever its size,
+because its own gate capacitance sets both its speed and its area. Meeting 0.35 mV needs the
+conversion to a single output at microampere currents (a fully differential first stage with
+common-mode feedback) or a faster vbp with tracking bias for large folding sources.
+
+Gain margin of the CTAT loops
+-----------------------------
+
+The loops bench now prints each loop's gain margin. With the present amplifier the first CTAT
+loop has 3.0 dB and the second 5.8 dB at ff, -40 C, where the phase reaches -180 degrees near
+350 kHz (``signoff sim signoff/bandgap.toml loops --corner ff_hot --at temp=-40``). The 20-unit
+nulling resistor puts a zero near 40 to 50 kHz that holds the loop gain flat above the
+crossover. A slew boost whose describing-function gain stays below these margins may add at
+most about 0.4 times the first-stage transconductance, a few nanoamperes, so no boost was built.
+With 10 units the margins rose to 10.7 dB or more but pm_ctat2 fell to 46 degrees at ff, -40 C
+(plain ngspice run of the loops deck on a copy of the amplifier).
