@@ -115,11 +115,12 @@ runs of the macro, typical and both extremes; none was taken into the schematic.
 #. Long strongly inverted loads (L up to 480 um) with the mirror gate driven by an lvt follower.
    The loads' transit frequency is a few kilohertz, so the follower loop rang at 100 kHz
    (node_a 23 dB above its low-frequency level) and the PTAT loop fell to 24 degrees at tt.
-#. Folding pfets of W=40 (A1) and W=4.4 (A2, A3), L=160, from vbp, an A1 first stage six times
-   larger with a 15.5 pF Miller capacitor, mirror W=4 (A1) and W=1 (A2, A3), L=40. A1 reached
-   0.141 mV at tt, 27 C and 0.186 mV at ff, 125 C over 20 samples, with the PTAT loop at 65 to
-   69 degrees; A2 and A3 stayed at 0.44 mV with 600 um2 pairs, and 0.31 mV with 1000 um2 pairs
-   cost pm_ctat2 40 to 55 degrees. The folding gates add about eight times the present
+#. Pairs of L=20, folding pfets of W=40 (A1) and W=4.4 (A2, A3), L=160, from vbp, an A1 first
+   stage six times larger with a 15.5 pF Miller capacitor, mirror W=4 (A1) and W=1 (A2, A3),
+   L=40. With a 4000 um2 pair A1 reached 0.141 mV at tt, 27 C and 0.186 mV at ff, 125 C over 20
+   samples, with the PTAT loop at 65 to 69 degrees; A2 and A3 stayed at 0.44 mV with 600 um2
+   pairs, and 0.31 mV with 1000 um2 pairs and a first stage a quarter larger cost pm_ctat2 40
+   to 55 degrees. The folding gates add about eight times the present
    capacitance to vbp, whose settling then starves the folding nodes: neither the startup nor
    the enable record settled within its length at tt.
 #. The same with the tail mirrored from a vbp-biased reference so that the folding current
@@ -140,5 +141,6 @@ loop has 3.0 dB and the second 5.8 dB at ff, -40 C, where the phase reaches -180
 nulling resistor puts a zero near 40 to 50 kHz that holds the loop gain flat above the
 crossover. A slew boost whose describing-function gain stays below these margins may add at
 most about 0.4 times the first-stage transconductance, a few nanoamperes, so no boost was built.
-With 10 units the margins rose to 10.7 dB or more but pm_ctat2 fell to 46 degrees at ff, -40 C
-(plain ngspice run of the loops deck on a copy of the amplifier).
+With 12 units on the present amplifier the CTAT margins rose to 7.6 and 9.5 dB at ff, -40 C and
+pm_ptat fell to 52.6 degrees; with 10 units on the larger first stage above they reached 10.7 dB
+but pm_ctat2 fell to 46 degrees (plain ngspice runs of the loops deck on a copy of the amplifier).
