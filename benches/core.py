@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import sweep as chain
 from benches.measure import MeasureError, bow_drift_ppm, log_slope_ppm, read_table, vbe_exponent
 from benches.trim import FAILED, BenchError
 
@@ -17,6 +18,9 @@ R0_UNITS = 6
 R1_UNITS = 30
 PNP_SWITCH = "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"
 RESISTOR_SWITCH = "sw_mm_sky130_fd_pr__res_high_po"
+PROBES = "v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)"
+# net names of the bench and the leaf cells: xcore.ve0
+DEPTH = 1
 
 # the core, both tap regions and the string with ideal amplifiers and ideal bias:
 # no amplifier offset enters, so the sweep shows the core's own error.
@@ -33,12 +37,13 @@ xstring string_top 0 bandgap_string
 bgp gp 0 v = {mid} + {swing} * tanh(1e4 * (v(vn) - v(ve1)))
 bg1 g1 0 v = {mid} + {swing} * tanh(1e4 * (v(r1) - v(ve1)))
 bg2 g2 0 v = {mid} + {swing} * tanh(1e4 * (v(sense) - v(ve2)))
-.nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(gp)=0.6 v(g1)=0.6 v(g2)=0.6
 
 * one unit string at 1 uA gives the unit resistance against temperature
 irunit 0 runit 1u
 xrunit runit 0 0 {unit}
 """
+# the first guess, before any solution is known
+GUESS = ".nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(gp)=0.6 v(g1)=0.6 v(g2)=0.6"
 
 VARIANTS = {
     "all": "",
@@ -47,23 +52,21 @@ VARIANTS = {
 }
 
 
-def run(folder, name, header, netlist, vdd, extra):
+def simulate(folder, name, title, header, netlist, vdd, extra, commands, state):
     deck = folder / f"{name}.sp"
-    table = folder / f"{name}.txt"
-    point = folder / f"{name}_27c.txt"
     deck.write_text("\n".join([
-        f"core alone, ideal amplifiers, {name}",
+        f"core alone, ideal amplifiers, {title}",
         f".include {header}",
         f".include {netlist}",
+        chain.OPTIONS,
         extra,
         CIRCUIT.format(vdd=vdd, unit=UNIT, mid=vdd / 2, swing=vdd / 2 - 0.05),
+        *(chain.nodesets(state) or [GUESS]),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "dc temp -40 125 5",
-        f"wrdata {table} v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)",
-        "dc temp 27 27 1",
-        f"wrdata {point} v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)",
+        "set filetype=ascii",
+        *commands,
         ".endc",
         ".end",
     ]) + "\n")
@@ -74,13 +77,27 @@ def run(folder, name, header, netlist, vdd, extra):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or FAILED.search(text):
         raise BenchError(f"{deck.name} failed, see {log}")
+
+
+# the 27 C point, then the sweep as a chain of decks started from it
+def run(folder, name, header, netlist, vdd, extra, state):
+    table = folder / f"{name}.txt"
+    point = folder / f"{name}_27c.txt"
+
+    def deck(part, title, commands, start):
+        simulate(folder, part, title, header, netlist, vdd, extra, commands, start)
+
+    deck(name, name, ["dc temp 27 27 1", f"wrdata {point} {PROBES}", f"write {folder / name}_27c.raw"], state)
+    start = chain.read_state(folder / f"{name}_27c.raw", DEPTH)
+    chain.run(folder / name, name, start, deck, PROBES, DEPTH)
+
     # the 5 C sweep with the 27 C point merged in
     sweep, extra = read_table(table, 8), read_table(point, 8)
     order = np.argsort(np.concatenate([sweep[0], extra[0]]))
     columns = [np.concatenate([a, b])[order] for a, b in zip(sweep, extra)]
     if columns[2].min() < 0.3:
         raise BenchError(f"{name}: Vbe1 falls below 0.3 V, so the core is off")
-    return columns
+    return columns, start
 
 
 def main():
@@ -90,8 +107,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     figures = {}
+    state = {}
     for variant, extra in VARIANTS.items():
-        temps, vref, ve1, ve2, vn, ve0, r1, runit = run(folder, variant, header, netlist, vdd, extra)
+        (temps, vref, ve1, ve2, vn, ve0, r1, runit), state = run(folder, variant, header, netlist, vdd, extra, state)
         suffix = "" if variant == "all" else f"_{variant}"
         figures[f"bow{suffix}_ppm"] = bow_drift_ppm(temps, vref)
         if variant == "all":

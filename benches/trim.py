@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import sweep as chain
 from benches.measure import MeasureError, box_drift_ppm, read_table
 from model import trim as procedure
 
@@ -18,8 +19,9 @@ TOP = ROOT / "spice" / "bandgap.spice"
 BITS = range(5, -1, -1)
 PORTS = (["VDD", "VSS", "EN"] + [f"SLOPE[{bit}]" for bit in BITS]
          + [f"MAG[{bit}]" for bit in BITS] + ["VREF", "VBE"])
-SWEEP = (-40, 125, 5)
-SWEEP_POINTS = (SWEEP[1] - SWEEP[0]) // SWEEP[2] + 1
+SWEEP_POINTS = len(chain.temperatures())
+# net names of the bench, the top level and the leaf cells: xdut.xcore.ve0
+DEPTH = 2
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
                     re.IGNORECASE | re.MULTILINE)
 
@@ -31,6 +33,11 @@ VBE_RANGE = (0.3, 1.0)
 
 class BenchError(RuntimeError):
     pass
+
+
+class Sweep:
+    def __init__(self, name):
+        self.name = name
 
 
 def net(port):
@@ -77,13 +84,16 @@ class Bench:
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
         self.label = f"{corner} sample {seed}" if seed else corner
+        self.state = {}
 
-    def write_deck(self, name, title, commands):
+    def write_deck(self, name, title, commands, state):
         lines = [
             f"trim bench {title}, {self.label}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {TOP}",
+            chain.OPTIONS,
+            *chain.nodesets(state),
             f"vvdd vdd 0 {self.vdd}",
             f"ven en_drive 0 {self.vdd}",
             "ren en_drive en 10k",
@@ -93,6 +103,7 @@ class Bench:
             "xdut " + " ".join(net(port) for port in PORTS) + " bandgap",
             ".control",
             "set num_threads=1",
+            "set filetype=ascii",
             *commands,
             ".endc",
             ".end",
@@ -106,11 +117,29 @@ class Bench:
         return ["dc temp 27 27 1", f"wrdata {path} v(vref) v(vbe)"]
 
     def sweep(self, name):
-        path = self.folder / f"{name}.txt"
-        return [f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata {path} v(vref) v(vbe)"]
+        return [Sweep(name)]
 
+    # under ngbehavior=hsa each point of a dc sweep starts from nothing, not
+    # from the point before, so a sweep runs as a chain of short decks, each
+    # started through .nodeset from the last solution of the one before
     def run(self, name, title, commands):
-        deck = self.write_deck(name, title, commands)
+        main, sweeps, alters = [], [], []
+        for command in commands:
+            if isinstance(command, Sweep):
+                main.append(f"write {command.name}_start.raw")
+                sweeps.append((command.name, list(alters)))
+            else:
+                main.append(command)
+                if command.startswith("alter "):
+                    alters.append(command)
+        self.simulate(name, title, main + [f"write {name}_end.raw"], self.state)
+        self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
+        for sweep, codes in sweeps:
+            start = chain.read_state(self.folder / f"{sweep}_start.raw", DEPTH)
+            chain.run(self.folder / sweep, title, start, self.simulate, "v(vref) v(vbe)", DEPTH, codes)
+
+    def simulate(self, name, title, commands, state):
+        deck = self.write_deck(name, title, commands, state)
         log = self.folder / f"{name}.log"
         with log.open("w") as handle:
             result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,

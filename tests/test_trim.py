@@ -143,7 +143,7 @@ def fake_ngspice(folder, text, status=0):
     ("Error: unknown subckt bandgap", 0, "reported"),
     ("run simulation(s) aborted", 0, "reported"),
     ("no error printed", 1, "exited with 1"),
-    ("no readings written", 0, "forced.txt: no such file"),
+    ("no readings written", 0, "forced_end.raw: no such file"),
 ])
 def test_bench_fails_on_simulator(fake_signoff, capsys, text, status, message):
     fake_ngspice(fake_signoff, text, status)

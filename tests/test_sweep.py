@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import sweep
+from benches.measure import MeasureError
+
+CASES = ROOT / "tests" / "cases"
+
+
+# segments
+
+def test_segments_cover_the_sweep_once():
+    points = [t for groups in sweep.segments() for group in groups for t in group]
+    assert sorted(points + [27]) == sorted(sweep.temperatures() + [27])
+    assert len(points) == len(set(points)) == 34
+
+
+def test_segments_start_at_27_and_stay_within_reach():
+    down, up = sweep.segments()
+    assert down[0] == [25, 20, 15, 10, 5]
+    assert up[0] == [30, 35, 40, 45, 50]
+    assert down[-1][-1] == -40 and up[-1][-1] == 125
+    for groups in (down, up):
+        seed = sweep.START
+        for group in groups:
+            assert max(abs(t - seed) for t in group) <= sweep.REACH
+            seed = group[-1]
+
+
+def test_commands_step_follows_the_group():
+    assert sweep.commands([25, 20, 15], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 25 15 -5"
+    assert sweep.commands([30, 35], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 30 35 5"
+    assert sweep.commands([125], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 125 125 5"
+
+
+# read_state
+
+def test_state_is_the_last_point():
+    assert sweep.read_state(CASES / "raw_state.raw", 2) == {"vref": 0.601, "xdut.xcore.ve0": 0.69}
+
+
+def test_state_leaves_out_deeper_nets():
+    assert sweep.read_state(CASES / "raw_state.raw", 0) == {"vref": 0.601}
+    assert "xdut.xcore.xr0[5].rb" in sweep.read_state(CASES / "raw_state.raw", 3)
+
+
+@pytest.mark.parametrize("name", ["raw_state_short.raw", "raw_state_garbled.raw", "raw_state_absent.raw"])
+def test_state_rejects(name):
+    with pytest.raises(MeasureError, match=name):
+        sweep.read_state(CASES / name, 2)
+
+
+def test_nodesets():
+    assert sweep.nodesets({"xdut.vn": 0.612345678901234}) == [".nodeset v(xdut.vn)=0.612345678901"]
+
+
+# merge
+
+def write_tables(folder, groups):
+    tables = []
+    for index, group in enumerate(groups):
+        table = folder / f"part{index}.txt"
+        table.write_text("".join(f" {t:.8e}  {0.6 + t * 1e-6:.8e} \n" for t in group))
+        tables.append(table)
+    return tables
+
+
+def test_merge_orders_by_temperature(tmp_path):
+    down, up = sweep.segments()
+    tables = write_tables(tmp_path, up[::-1] + down)
+    sweep.merge(tables, tmp_path / "sweep.txt")
+    rows = [line.split() for line in (tmp_path / "sweep.txt").read_text().splitlines()]
+    assert [float(row[0]) for row in rows] == sweep.temperatures()
+    assert float(rows[0][1]) == pytest.approx(0.6 - 40e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", ["drop", "repeat"])
+def test_merge_rejects_a_gap_or_a_repeat(tmp_path, change):
+    groups = [group for groups in sweep.segments() for group in groups]
+    groups[1] = groups[1][1:] if change == "drop" else groups[1] + groups[1][:1]
+    with pytest.raises(MeasureError, match="sweep.txt"):
+        sweep.merge(write_tables(tmp_path, groups), tmp_path / "sweep.txt")
+
+
+def test_merge_rejects_a_missing_table(tmp_path):
+    tables = write_tables(tmp_path, [group for groups in sweep.segments() for group in groups])
+    tables[2].unlink()
+    with pytest.raises(MeasureError, match="part2.txt"):
+        sweep.merge(tables, tmp_path / "sweep.txt")
