@@ -9,6 +9,8 @@ START = 27
 REACH = 25
 # Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3
 OPTIONS = ".options reltol=1e-7 vntol=1e-7"
+# nets this close to a rail are logic, which a code change flips
+RAIL = 1e-3
 
 
 def temperatures():
@@ -89,6 +91,11 @@ def read_state(path, depth):
 
 def nodesets(state):
     return [f".nodeset v({net})={value:.12g}" for net, value in state.items()]
+
+
+def analog(state, supply):
+    """The state without the nets at a rail, for a deck whose codes may differ from the state's."""
+    return {net: value for net, value in state.items() if min(abs(value), abs(value - supply)) > RAIL}
 
 
 def merge(tables, path):

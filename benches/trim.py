@@ -132,7 +132,7 @@ class Bench:
                 main.append(command)
                 if command.startswith("alter "):
                     alters.append(command)
-        self.simulate(name, title, main + [f"write {name}_end.raw"], self.state)
+        self.simulate(name, title, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
         self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
         for sweep, codes in sweeps:
             start = chain.read_state(self.folder / f"{sweep}_start.raw", DEPTH)

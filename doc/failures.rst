@@ -101,3 +101,30 @@ The rows settle and settle_enable are not met. Three attempts are recorded here.
    startup bench at tt on a copy with the boost). A1's folding nodes
    still recharge through a few tens of nanoamperes after power-up. The boost was not taken into the
    design, because it still misses the row and was not checked at ss_cold and ff_hot.
+
+Every point of the temperature sweeps fell back to gmin stepping
+----------------------------------------------------------------
+
+Under ``ngbehavior=hsa``, which signoff sets, ngspice solves every point of a ``dc temp`` sweep as a
+new operating point from the initial junction voltages and the nodesets, not from the point before.
+From that cold start Newton fails on this macro: the three loops drive their amplifier outputs from
+rail to rail on successive iterations, so each point took dynamic and then true gmin stepping, about
+4 s a point. The trim bench at tt took 5 min 0 s and the core bench 7 min 0 s
+(``taskset -c 4,5 signoff sim signoff/bandgap.toml trim --corner tt --samples 0``, and ``core``),
+and ``dc temp 27 27.3 0.1`` on the core bench deck still took gmin stepping at all four points.
+
+Each sweep now runs as a chain of short decks (``benches/sweep.py``). The first deck starts from the
+27 C point and each later one from the last solution of the deck before it, through a ``.nodeset``
+on every net of the bench and the leaf cells. No point lies more than 25 C from the solution it
+starts from. A deck whose codes may differ from those of its start sets no nodeset on the nets at a
+rail, because a code change flips them; with them set, the point after the slope code took gmin
+stepping at ss_cold. Only the first operating point of each bench run still takes gmin stepping.
+The trim bench at tt takes 1 min 18 s and the core bench 53 s, and no point of their sweeps takes
+gmin stepping at tt, ss_cold or ff_hot, nor in two mismatch samples at tt.
+
+Started close to the solution, Newton meets the default tolerance (reltol 1e-3) while VREF is still
+up to 0.49 mV away from it, because the loops pull every node along by less than 0.6 mV per
+iteration near the end. The benches' decks therefore run at reltol and vntol 1e-7. The chained
+sweeps then agree with the gmin-stepped ones within 0.15 uV in VREF for the trim bench and 0.12 uV
+for the core bench at tt, and within 0.19 uV for the trim bench in mismatch samples 1 and 2 at tt
+(schematic).

@@ -59,6 +59,12 @@ def test_nodesets():
     assert sweep.nodesets({"xdut.vn": 0.612345678901234}) == [".nodeset v(xdut.vn)=0.612345678901"]
 
 
+def test_analog_leaves_out_logic_at_the_rails():
+    state = {"xdut.vn": 0.6123, "slope5": 1.8, "xdut.xtrim.slope_b5": 1e-9, "xdut.enb": 0.0005}
+    assert sweep.analog(state, 1.8) == {"xdut.vn": 0.6123}
+    assert sweep.analog(state, 3.3) == {"xdut.vn": 0.6123, "slope5": 1.8}
+
+
 # merge
 
 def write_tables(folder, groups):
