@@ -117,10 +117,11 @@ Each sweep now runs as a chain of short decks (``benches/sweep.py``). The first 
 27 C point and each later one from the last solution of the deck before it, through a ``.nodeset``
 on every net of the bench and the leaf cells. No point lies more than 25 C from the solution it
 starts from. A deck whose codes may differ from those of its start sets no nodeset on the nets at a
-rail, because a code change flips them; with them set, the point after the slope code took gmin
+rail, because a code change flips them. With them set, the point after the slope code took gmin
 stepping at ss_cold. Only the first operating point of each bench run still takes gmin stepping.
-The trim bench at tt takes 1 min 18 s and the core bench 53 s, and no point of their sweeps takes
-gmin stepping at tt, ss_cold or ff_hot, nor in two mismatch samples at tt.
+The trim bench at tt takes 1 min 18 s and the core bench 53 s. No sweep point of the trim bench
+takes gmin stepping at tt, ss_cold or ff_hot or in mismatch samples 1 and 2 at tt, and none of the
+core bench at tt or in those two samples.
 
 Started close to the solution, Newton meets the default tolerance (reltol 1e-3) while VREF is still
 up to 0.49 mV away from it, because the loops pull every node along by less than 0.6 mV per
