@@ -38,9 +38,9 @@ def commands(group, table, probes, state):
 
 
 def run(path, title, start, simulate, probes, depth, prefix=()):
-    """The sweep into PATH.txt as a chain of decks from the state at START.
+    """The sweep into path.txt as a chain of decks, the first started from the 27 C state start.
 
-    simulate(name, title, commands, state) runs one deck in PATH's folder.
+    simulate(name, title, commands, state) runs one deck in the folder of path.
     """
     path = Path(path)
     tables = []
