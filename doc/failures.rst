@@ -132,6 +132,93 @@ because its own gate capacitance sets both its speed and its area. Meeting 0.35 
 conversion to a single output at microampere currents (a fully differential first stage with
 common-mode feedback) or a faster vbp with tracking bias for large folding sources.
 
+Four more first stages were tried with stiff loads: the folding pfets and the nfet sinks as series
+stacks of L=20 units on diodes local to the amplifier, with the pfet cascode gate on the folding
+gate and the nfet cascode gate on the sink gate. The runs were plain ngspice runs of the
+amp_offset, loops and startup decks on a copy of the amplifier, with the kit headers and the
+start-up file that signoff writes; on the present amplifier they give the same figures as signoff
+(pm_ptat 54.02 degrees at ff, -40 C, settle 166.3 us at ss, -40 C). Offsets are over 20 samples at
+tt, 27 C only, margins at ff, -40 C. None was taken into the schematic.
+
+4. A fully differential first stage: a dummy output stage on node_a with its own Miller
+   capacitor, and a common-mode feedback from out and the dummy output to the tail. The loops held
+   but the offset did not (first row of the table). Wherever the feedback's tail range did not
+   cover twice the difference of the folding and sink currents, the operating point latched with
+   node_a at a rail.
+5. An active mirror: the dummy stage removed, and the feedback compares node_a with vbp and drives
+   the tail through a W=1 L=2 diode. The A2-size amplifier is then a plain integrator up to
+   100 kHz (-90.9 degrees at 31.6 kHz, tt, 27 C), so the mirror pole leaves the loops without any
+   offset cost. With 24 and 30-unit stacks the offset and the margins held (third row), with the
+   PTAT loop crossing at only 8.4 kHz, but the startup deck did not settle within its record at
+   tt, 27 C.
+6. A larger A1 pair at the same current, on the active mirror of attempt 5. The model's drain
+   charge of the pair (40/60 partition) acts as a gate-to-drain transcapacitance of roughly 3 pF
+   for 4000 um2, which puts a right-half-plane zero near 30 to 40 kHz at 15 nA per side: with a
+   4000 um2 pair the A1-size amplifier reached -168 degrees at 31.6 kHz (tt, 27 C), and with
+   3000 um2 pm_ptat fell to 30 degrees (second row of the table). The zero scales with the
+   pair's gm over its area, so a larger A1 pair needs a proportionally larger A1 current and
+   Miller capacitor. Scaling the loads with wpair through W or L expressions did not keep the
+   current ratios (a copy five times wider carried 2.3 to 6.8 times the current, through
+   narrow-width, bin and length effects).
+7. Shorter stacks for start-up, with 900 um2 A2 and A3 pairs (fourth row). A 24-unit pfet stack
+   (W=2) that settles at 17 nA reaches its current only about 100 us after its gate is released
+   at ss, -40 C (the stack alone in plain ngspice), because its inner nodes charge from VDD through the partly-on units
+   above them; in the startup deck the folding nodes stayed collapsed until about 90 us. A
+   pull-down of the folding gate during the supply ramp (a capacitor from VDD, discharged from
+   vbn once the bias runs) brought the stacks up within 10 to 25 us, but the output then slews
+   at 0.5 to 1 mV/us: node_b's current is bounded by the sink current below and the folding
+   current above, and a folding node collapses while the input is far from balance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pairs (um2)
+     - Stacks (pfet, nfet units)
+     - Offset A1, A2/A3 (mV)
+     - Phase margin ptat, ctat1, ctat2 (deg)
+     - Gain margin (dB)
+     - Startup deck
+   * - 4
+     - 2000, 600
+     - 24, 30
+     - 0.217, 0.345
+     - 57.3, 64.9, 58.3
+     - 7.8, 8.8, 9.6
+     - not settled at ss, -40 C
+   * - 6
+     - 3000, 600
+     - 16, 20
+     - 0.182, 0.355
+     - 29.8, 63.4, 55.6
+     - 4.1, 6.0, 8.4
+     - not settled at tt
+   * - 5
+     - 3000, 600
+     - 24, 30
+     - 0.186, 0.279
+     - 70.7, 74.1, 67.9
+     - 14.6, 9.3, 11.2
+     - not settled at tt
+   * - 7
+     - 4000, 900
+     - 12, 15
+     - not run
+     - 39.7, 56.2, 49.1
+     - 6.4, 8.6, 10.0
+     - not settled at tt
+
+With mismatch on one device group at a time (attempt 6, 16 and 20-unit stacks), the pair gave
+0.163 and 0.328 mV, the pfet stacks 0.079 and 0.114 mV, the nfet stacks 0.055 mV and all other
+devices 0.010 and 0.013 mV. Over the 20 draws the 600 um2 pair alone gave 0.30 to 0.33 mV,
+depending on the netlist's draw order, which leaves at most about 0.1 mV for the loads of A2 and
+A3. At the transconductance the CTAT loops allow, the load share falls only with the square root
+of the first-stage current at a given stack length, and a longer stack starts more slowly.
+A core whose gate-to-node gain is three times lower would let the CTAT amplifiers run at about
+three times the transconductance (some 1.2 uS) with the same Miller capacitors, which lowers the
+load share by the square root of three and allows pairs about three times larger for the same
+ratio of the pair's zero to the crossover.
+
 Gain margin of the CTAT loops
 -----------------------------
 
