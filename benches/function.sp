@@ -1,4 +1,4 @@
-output at mid-scale codes after a supply ramp
+output at mid-scale codes once settled after a supply ramp
 .include ../spice/bandgap.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -22,8 +22,8 @@ xbg vdd 0 en slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 
 cload vref 0 10p
 
 .control
-tran 0.2u 150u
-meas tran vref_mid avg v(vref) from=140u to=150u
+tran 0.2u 300u
+meas tran vref_mid avg v(vref) from=290u to=300u
 print vref_mid
 .endc
 .end

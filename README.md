@@ -43,37 +43,48 @@ Nothing is drawn yet, so every figure below comes from the schematic.
 
 ## Results
 
-Every figure comes from the schematic, in the `signoff run signoff/bandgap.toml` of `make test`
-on this commit: the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C)
-and ff_hot (1.98 V, 125 C, low R and C), and over 10 mismatch samples at each corner where the row
-asks for them.
+Every figure comes from the schematic, in the `signoff run signoff/bandgap.toml` of `.ci/run` on a
+clean clone of this commit: the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+high R and C) and ff_hot (1.98 V, 125 C, low R and C), and over the mismatch samples that each row
+asks for (10 for the trim rows, 20 for the amplifier offset).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.5998 V | tt | met |
-| function, VREF at codes 32 | 0.570 to 0.630 V | 0.5948 V | ss_cold | met |
-| drift, after trim, box | at most 35 ppm/C | 114.3 ppm/C (medians 26.7, 37.6, 25.6) | ss_cold sample 1 | pending |
+| function_tt, VREF at codes 32 | 0.594 to 0.606 V | @function_tt@ | tt | met |
+| function, VREF at codes 32 | 0.570 to 0.630 V | @function@ | all corners | met |
+| drift, after trim, box | at most 35 ppm/C | 114.3 ppm/C (medians 26.7, 37.6, 22.9) | ss_cold sample 1 | pending |
+| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 118.9 ppm/C | ss_cold sample 1 | pending |
+| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 109.6 ppm/C | ss_cold sample 1 | pending |
 | drift_stretch | at most 15 ppm/C | 114.3 ppm/C | ss_cold sample 1 | stretch |
 | vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | all samples | met |
-| spread_untrimmed, sigma over mean | printed | 2.9 to 3.2% by corner | all corners | stretch |
+| spread_untrimmed, sigma over mean | printed | 2.94 to 3.18% by corner | all corners | stretch |
 | drift_untrimmed | printed | 201.8 ppm/C | ff_hot | stretch |
 | line, 1.62 to 1.98 V | at most 2 mV | 0.049 mV | ss_cold | met |
 | psrr at 1 kHz, 10 pF | at least 45 dB | 39.8 dB | ss_cold | pending |
 | idd | at most 70 uA | 34.8 uA | tt | met |
-| settle, after a 10 us ramp | at most 50 us | 166.2 us | ss_cold, -40 C | pending |
-| settle_enable, after EN | at most 50 us | 72.4 us | ss_cold, -40 C | pending |
+| settle, after a 10 us ramp | at most 50 us | 166.3 us | ss_cold, -40 C | pending |
+| settle_enable, after EN | at most 50 us | 76.5 us | ss_cold, -40 C | pending |
 | pm_ptat | at least 50 deg | 54.0 deg | ff_hot, -40 C | met |
 | pm_ctat1 | at least 50 deg | 68.8 deg | ff_hot, -40 C | met |
 | pm_ctat2 | at least 50 deg | 64.8 deg | ff_hot, -40 C | met |
+| offset_a1, sigma of 20 | at most 0.2 mV | 1.31 mV | ss_cold, 27 C | pending |
+| offset_a23, sigma of 20 | at most 0.35 mV | 1.18 mV | ss_cold, 27 C | pending |
+| amp_pfet_share | at most 0.5% | 0.42% | ss_cold, -40 C | met |
+| amp_gain, amp_gain_a1 | at least 76 dB | 128.7 dB | ss_cold | met |
+| amp_idd, one amplifier | at most 7 uA | 2.6 uA | tt | met |
 | noise, 10 Hz to 100 kHz | printed | 791 uV rms | tt | stretch |
 | noise_1k | printed | 4.55 uV/rtHz | ss_cold | stretch |
 | model_agreement | at most 1 mV | no model yet | | pending |
 
-The core alone, with ideal amplifiers, leaves 6.0 to 23.5 ppm/C after the best straight line over
-10 samples at tt (median 10.2), so most of the trimmed drift comes from the amplifiers. Their offset
-is about 1.3 mV sigma against the 0.2 and 0.35 mV of the budget, and the trim procedure reads an
-offset as an I2 error and turns the slope code by it. The full list of what is open is `signoff/pending`;
-`doc/design_review.rst` and `doc/failures.rst` give the reasons.
+Rows drift_insert_low and drift_insert_high and the amplifier rows belong to the project's own
+configuration. The trimmed drift is set by the amplifiers' offset, about 1 mV sigma against the 0.2
+and 0.35 mV of the budget, which the trim procedure reads as an I2 error, and by the bare weakly
+inverted copy groups. The core alone with ideal amplifiers leaves 6.0 to 23.5 ppm/C after the best
+straight line over 10 samples at tt (row core_bow, median 10.2). The full list of what is open is
+`signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
+`doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
+
+@runtime@
 
 ## Building and checking
 
@@ -82,6 +93,7 @@ sign-off command. `signoff` judges the rows of the specification; only a run who
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is on the pending list.
 
     make typical    # the whole macro at typical, bench by bench, printing each row
+    make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
     make test       # unit tests of the measurement code and the trim procedure, then signoff run
 
 Both make their own Python environment in `build/venv` (numpy, pytest) and build the netlists
@@ -91,8 +103,8 @@ from the xschem schematics first. `.ci/run` installs what is missing and calls `
 |---|---|
 | xschem/ | the five leaf schematics; `trim_string.py` writes the two trim cells |
 | spice/ | the hand-written top level, wiring only |
-| benches/ | ngspice decks, the command benches (trim, core) and the measurement code |
+| benches/ | ngspice decks, the command benches (trim, core), the sweep chains and the measurement code; `crossings.toml` adds the crossing corners |
 | model/ | the trim procedure and its design values, fitted at typical by `fit_trim.py` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
-| doc/ | the design review table and the failure notes |
+| doc/ | the design review table, the failure notes and the crossings |
