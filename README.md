@@ -50,8 +50,8 @@ asks for (10 for the trim rows, 20 for the amplifier offset).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_tt, VREF at codes 32 | 0.594 to 0.606 V | @function_tt@ | tt | met |
-| function, VREF at codes 32 | 0.570 to 0.630 V | @function@ | all corners | met |
+| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.5999 V | tt | met |
+| function, VREF at codes 32 | 0.570 to 0.630 V | 0.5989 to 0.6033 V | all corners | met |
 | drift, after trim, box | at most 35 ppm/C | 114.3 ppm/C (medians 26.7, 37.6, 22.9) | ss_cold sample 1 | pending |
 | drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 118.9 ppm/C | ss_cold sample 1 | pending |
 | drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 109.6 ppm/C | ss_cold sample 1 | pending |
@@ -67,8 +67,8 @@ asks for (10 for the trim rows, 20 for the amplifier offset).
 | pm_ptat | at least 50 deg | 54.0 deg | ff_hot, -40 C | met |
 | pm_ctat1 | at least 50 deg | 68.8 deg | ff_hot, -40 C | met |
 | pm_ctat2 | at least 50 deg | 64.8 deg | ff_hot, -40 C | met |
-| offset_a1, sigma of 20 | at most 0.2 mV | 1.31 mV | ss_cold, 27 C | pending |
-| offset_a23, sigma of 20 | at most 0.35 mV | 1.18 mV | ss_cold, 27 C | pending |
+| offset_a1, sigma of 20 | at most 0.2 mV | 1.31 mV (0.79 at best) | ss_cold, 27 C | pending |
+| offset_a23, sigma of 20 | at most 0.35 mV | 1.18 mV (0.84 at best) | ss_cold, 27 C | pending |
 | amp_pfet_share | at most 0.5% | 0.42% | ss_cold, -40 C | met |
 | amp_gain, amp_gain_a1 | at least 76 dB | 128.7 dB | ss_cold | met |
 | amp_idd, one amplifier | at most 7 uA | 2.6 uA | tt | met |
@@ -84,7 +84,12 @@ straight line over 10 samples at tt (row core_bow, median 10.2). The full list o
 `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
-@runtime@
+`.ci/run` on a clean clone with an empty HOME ended SIGNOFF OPEN in 15 min 37 s of wall time and
+1.78 CPU-hours of user and system time (`/usr/bin/time -v`), on 8 cores of which two were busy with
+another simulation. The same run on 4 cores took 25 min 48 s and 1.70 CPU-hours, so a 2-core
+machine stays well inside CI's limit. The temperature sweeps run as chains of short decks, each
+started from the last solution, because under ngbehavior=hsa every point of a `dc temp` sweep
+starts cold and fell back to gmin stepping (see the failure notes).
 
 ## Building and checking
 
