@@ -84,9 +84,9 @@ straight line over 10 samples at tt (row core_bow, median 10.2). The full list o
 `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
-`.ci/run` on a clean clone with an empty HOME ended SIGNOFF OPEN in 15 min 37 s of wall time and
-1.78 CPU-hours of user and system time (`/usr/bin/time -v`), on 8 cores of which two were busy with
-another simulation. The same run on 4 cores took 25 min 48 s and 1.70 CPU-hours, so a 2-core
+`.ci/run` on a clean clone with an empty HOME ended SIGNOFF OPEN in 16 min 56 s of wall time and
+1.78 CPU-hours of user and system time (`/usr/bin/time -v`), on 8 cores that other simulations
+shared at the time. The same run on 4 cores took 25 min 48 s and 1.70 CPU-hours, so a 2-core
 machine stays well inside CI's limit. The temperature sweeps run as chains of short decks, each
 started from the last solution, because under ngbehavior=hsa every point of a `dc temp` sweep
 starts cold and fell back to gmin stepping (see the failure notes).
