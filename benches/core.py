@@ -9,9 +9,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import sweep as chain
 from benches.measure import (MeasureError, bow_drift_ppm, box_drift_ppm, log_slope_ppm, read_table,
                              vbe_exponent)
-from benches.trim import FAILED, SWEEP, SWEEP_POINTS, BenchError, alter_lines, code_lines
+from benches.trim import FAILED, SWEEP_POINTS, BenchError, Sweep, alter_lines, code_lines
 from model import trim as procedure
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=42"
@@ -19,7 +20,9 @@ R0_UNITS = 5.75
 R1_UNITS = 30
 NOT_MOS = ["sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is", "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf",
            "sw_mm_sky130_fd_pr__res_high_po", "sw_mm_sky130_fd_pr__res_generic_po_head"]
-COLUMNS = "v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)"
+PROBES = "v(vref) v(ve1) v(ve2) v(vn) v(xcore.ve0) v(r1) v(runit)"
+# net names of the bench and the leaf cells: xcore.ve0
+DEPTH = 1
 
 # the core, both tap regions, the string and the bias with ideal amplifiers: no amplifier
 # offset enters, so the runs show the core's own error. The amplifiers are smooth (tanh),
@@ -36,13 +39,14 @@ xstring string_top 0 bandgap_string
 bgp gp 0 v = {mid} + {swing} * tanh(1e4 * (v(vn) - v(ve1)))
 bg1 g1 0 v = {mid} + {swing} * tanh(1e4 * (v(r1) - v(ve1)))
 bg2 g2 0 v = {mid} + {swing} * tanh(1e4 * (v(sense) - v(ve2)))
-.nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(iout)=0.64
-+ v(gp)=0.59 v(g1)=0.63 v(g2)=0.67 v(xcore.nd)=0.76
 
 * one unit string at 1 uA gives the unit resistance against temperature
 irunit 0 runit 1u
 xrunit runit 0 0 {unit}
 """
+# the first guess, before any solution is known
+GUESS = (".nodeset v(ve1)=0.67 v(vn)=0.67 v(ve2)=0.69 v(r1)=0.67 v(sense)=0.69 v(iout)=0.64"
+         " v(gp)=0.59 v(g1)=0.63 v(g2)=0.67 v(xcore.nd)=0.76")
 
 # mismatch switched off: the MOS-only runs keep the transistors' draws alone
 VARIANTS = {
@@ -62,19 +66,23 @@ class Core:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.state = {}
 
-    def run(self, name, variant, commands):
+    def simulate(self, name, title, commands, state, variant):
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join([
-            f"core alone, ideal amplifiers, {name}",
+            f"core alone, ideal amplifiers, {title}",
             f".include {self.header}",
             f".include {self.netlist}",
+            chain.OPTIONS,
             VARIANTS[variant],
             CIRCUIT.format(vdd=self.vdd, unit=UNIT, mid=self.vdd / 2, swing=self.vdd / 2 - 0.05),
             *code_lines(procedure.NOMINAL_CODE, procedure.NOMINAL_CODE, self.vdd),
+            *(chain.nodesets(state) or [GUESS]),
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
+            "set filetype=ascii",
             *commands,
             ".endc",
             ".end",
@@ -87,11 +95,33 @@ class Core:
         if result.returncode != 0 or FAILED.search(text):
             raise BenchError(f"{deck.name} failed, see {log}")
 
+    # under ngbehavior=hsa each point of a dc sweep starts cold, so a sweep runs
+    # as a chain of short decks, each started from the last solution (benches/sweep.py)
+    def run(self, name, variant, commands):
+        main, sweeps, alters = [], [], []
+        for command in commands:
+            if isinstance(command, Sweep):
+                main.append(f"write {command.name}_start.raw")
+                sweeps.append((command.name, list(alters)))
+            else:
+                main.append(command)
+                if command.startswith("alter "):
+                    alters.append(command)
+
+        def simulate(part, title, lines, state):
+            self.simulate(part, title, lines, state, variant)
+
+        simulate(name, name, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
+        self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
+        for sweep, codes in sweeps:
+            start = chain.read_state(self.folder / f"{sweep}_start.raw", DEPTH)
+            chain.run(self.folder / sweep, sweep, start, simulate, PROBES, DEPTH, codes)
+
     def point(self, name):
-        return ["dc temp 27 27 1", f"wrdata {self.folder / name}.txt {COLUMNS}"]
+        return ["dc temp 27 27 1", f"wrdata {self.folder / name}.txt {PROBES}"]
 
     def sweep(self, name):
-        return [f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata {self.folder / name}.txt {COLUMNS}"]
+        return [Sweep(name)]
 
     def read(self, name, points):
         columns = read_table(self.folder / f"{name}.txt", 8)
@@ -144,6 +174,7 @@ def trimmed(core, variant, values):
              + core.point(f"{variant}_run3_27c") + core.sweep(f"{variant}_run3"))
     columns = core.merged(f"{variant}_run3_27c", f"{variant}_run3")
     return columns, slope, mag, vref
+
 
 
 def main():

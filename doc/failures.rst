@@ -152,3 +152,198 @@ one operating point per temperature landed on a second solution 3.5 mV low below
 through 10 kohm, as the trim bench and the tester drive them, the same sweep is smooth and agrees
 with the trim bench's own sweep at tt to the microvolt, and the fit finds +1.10 codes. The old core
 gave a smooth sweep with straight sources, so the cause of the scatter was not found.
+
+Amplifier offset bounded by the first-stage mirror
+--------------------------------------------------
+
+The amplifier bench over 20 samples gives 1.19 mV (A1 size) and 1.07 mV (A2/A3 size) at tt,
+27 C (``signoff sim signoff/bandgap.toml amp_offset --corner tt --samples 20``). By Pelgrom
+arithmetic the pairs give 0.17 and 0.32 mV; the nfet mirror (W=1 L=20, two in series, 22 nA,
+gm/Id 16) gives about 0.67 mV and the folding pfets (W=4 L=20, four in series, 34 nA, gm/Id 11)
+about 0.43 mV. Three larger first stages were tried on a copy of the amplifier in plain ngspice
+runs of the macro, typical and both extremes; none was taken into the schematic.
+
+#. Long strongly inverted loads (L up to 480 um) with the mirror gate driven by an lvt follower.
+   The loads' transit frequency is a few kilohertz, so the follower loop rang at 100 kHz
+   (node_a 23 dB above its low-frequency level) and the PTAT loop fell to 24 degrees at tt.
+#. Pairs of L=20, folding pfets of W=40 (A1) and W=4.4 (A2, A3), L=160, from vbp, an A1 first
+   stage six times larger with a 15.5 pF Miller capacitor, mirror W=4 (A1) and W=1 (A2, A3),
+   L=40. With a 4000 um2 pair A1 reached 0.141 mV at tt, 27 C and 0.186 mV at ff, 125 C over 20
+   samples, with the PTAT loop at 65 to 69 degrees; A2 and A3 stayed at 0.44 mV with 600 um2
+   pairs, and 0.31 mV with 1000 um2 pairs and a first stage a quarter larger cost pm_ctat2 40
+   to 55 degrees. The folding gates add about eight times the present
+   capacitance to vbp, whose settling then starves the folding nodes: neither the startup nor
+   the enable record settled within its length at tt.
+#. The same with the tail mirrored from a vbp-biased reference so that the folding current
+   tracks it: the operating point at ss, -40 C fell into a state with VREF at 1.12 V.
+
+At the A2 and A3 transconductance that the CTAT loops allow (about 0.4 uS), a mirror whose
+pole lies above the loop crossover carries at least 0.1 to 0.2 mV of offset whatever its size,
+because its own gate capacitance sets both its speed and its area. Meeting 0.35 mV needs the
+conversion to a single output at microampere currents (a fully differential first stage with
+common-mode feedback) or a faster vbp with tracking bias for large folding sources.
+
+Four more first stages were tried with stiff loads: the folding pfets and the nfet sinks as series
+stacks of L=20 units on diodes local to the amplifier, with the pfet cascode gate on the folding
+gate and the nfet cascode gate on the sink gate. The runs were plain ngspice runs of the
+amp_offset, loops and startup decks on a copy of the amplifier, with the kit headers and the
+start-up file that signoff writes; on the present amplifier they give the same figures as signoff
+(pm_ptat 54.02 degrees at ff, -40 C, settle 166.3 us at ss, -40 C). Offsets are over 20 samples at
+tt, 27 C only, margins at ff, -40 C. None was taken into the schematic.
+
+4. A fully differential first stage: a dummy output stage on node_a with its own Miller
+   capacitor, and a common-mode feedback from out and the dummy output to the tail. The loops held
+   but the offset did not (first row of the table). Wherever the feedback's tail range did not
+   cover twice the difference of the folding and sink currents, the operating point latched with
+   node_a at a rail.
+5. An active mirror: the dummy stage removed, and the feedback compares node_a with vbp and drives
+   the tail through a W=1 L=2 diode. The A2-size amplifier is then a plain integrator up to
+   100 kHz (-90.9 degrees at 31.6 kHz, tt, 27 C), so the mirror pole leaves the loops without any
+   offset cost. With 24 and 30-unit stacks the offset and the margins held (third row), with the
+   PTAT loop crossing at only 8.4 kHz, but the startup deck did not settle within its record at
+   tt, 27 C.
+6. A larger A1 pair at the same current, on the active mirror of attempt 5. The model's drain
+   charge of the pair (40/60 partition) acts as a gate-to-drain transcapacitance of roughly 3 pF
+   for 4000 um2, which puts a right-half-plane zero near 30 to 40 kHz at 15 nA per side: with a
+   4000 um2 pair the A1-size amplifier reached -168 degrees at 31.6 kHz (tt, 27 C), and with
+   3000 um2 pm_ptat fell to 30 degrees (second row of the table). The zero scales with the
+   pair's gm over its area, so a larger A1 pair needs a proportionally larger A1 current and
+   Miller capacitor. Scaling the loads with wpair through W or L expressions did not keep the
+   current ratios (a copy five times wider carried 2.3 to 6.8 times the current, through
+   narrow-width, bin and length effects).
+7. Shorter stacks for start-up, with 900 um2 A2 and A3 pairs (fourth row). A 24-unit pfet stack
+   (W=2) that settles at 17 nA reaches its current only about 100 us after its gate is released
+   at ss, -40 C (the stack alone in plain ngspice), because its inner nodes charge from VDD through the partly-on units
+   above them; in the startup deck the folding nodes stayed collapsed until about 90 us. A
+   pull-down of the folding gate during the supply ramp (a capacitor from VDD, discharged from
+   vbn once the bias runs) brought the stacks up within 10 to 25 us, but the output then slews
+   at 0.5 to 1 mV/us: node_b's current is bounded by the sink current below and the folding
+   current above, and a folding node collapses while the input is far from balance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pairs (um2)
+     - Stacks (pfet, nfet units)
+     - Offset A1, A2/A3 (mV)
+     - Phase margin ptat, ctat1, ctat2 (deg)
+     - Gain margin (dB)
+     - Startup deck
+   * - 4
+     - 2000, 600
+     - 24, 30
+     - 0.217, 0.345
+     - 57.3, 64.9, 58.3
+     - 7.8, 8.8, 9.6
+     - not settled at ss, -40 C
+   * - 6
+     - 3000, 600
+     - 16, 20
+     - 0.182, 0.355
+     - 29.8, 63.4, 55.6
+     - 4.1, 6.0, 8.4
+     - not settled at tt
+   * - 5
+     - 3000, 600
+     - 24, 30
+     - 0.186, 0.279
+     - 70.7, 74.1, 67.9
+     - 14.6, 9.3, 11.2
+     - not settled at tt
+   * - 7
+     - 4000, 900
+     - 12, 15
+     - not run
+     - 39.7, 56.2, 49.1
+     - 6.4, 8.6, 10.0
+     - not settled at tt
+
+With mismatch on one device group at a time (attempt 6, 16 and 20-unit stacks), the pair gave
+0.163 and 0.328 mV, the pfet stacks 0.079 and 0.114 mV, the nfet stacks 0.055 mV and all other
+devices 0.010 and 0.013 mV. Over the 20 draws the 600 um2 pair alone gave 0.30 to 0.33 mV,
+depending on the netlist's draw order, which leaves at most about 0.1 mV for the loads of A2 and
+A3. At the transconductance the CTAT loops allow, the load share falls only with the square root
+of the first-stage current at a given stack length, and a longer stack starts more slowly.
+A core whose gate-to-node gain is three times lower would let the CTAT amplifiers run at about
+three times the transconductance (some 1.2 uS) with the same Miller capacitors, which lowers the
+load share by the square root of three and allows pairs about three times larger for the same
+ratio of the pair's zero to the crossover.
+
+Gain margin of the CTAT loops
+-----------------------------
+
+The loops bench now prints each loop's gain margin. With the present amplifier the first CTAT
+loop has 3.0 dB and the second 5.8 dB at ff, -40 C, where the phase reaches -180 degrees near
+350 kHz (``signoff sim signoff/bandgap.toml loops --corner ff_hot --at temp=-40``). The 20-unit
+nulling resistor puts a zero near 40 to 50 kHz that holds the loop gain flat above the
+crossover. A slew boost whose describing-function gain stays below these margins may add at
+most about 0.4 times the first-stage transconductance, a few nanoamperes, so no boost was built.
+With 12 units on the present amplifier the CTAT margins rose to 7.6 and 9.5 dB at ff, -40 C and
+pm_ptat fell to 52.6 degrees; with 10 units on the larger first stage above they reached 10.7 dB
+but pm_ctat2 fell to 46 degrees (plain ngspice runs of the loops deck on a copy of the amplifier).
+
+Every point of the temperature sweeps fell back to gmin stepping
+----------------------------------------------------------------
+
+Under ``ngbehavior=hsa``, which signoff sets, ngspice solves every point of a ``dc temp`` sweep as a
+new operating point from the initial junction voltages and the nodesets, not from the point before.
+From that cold start Newton fails on this macro: the three loops drive their amplifier outputs from
+rail to rail on successive iterations, so each point took dynamic and then true gmin stepping, about
+4 s a point. The trim bench at tt took 5 min 0 s and the core bench 7 min 0 s
+(``taskset -c 4,5 signoff sim signoff/bandgap.toml trim --corner tt --samples 0``, and ``core``),
+and ``dc temp 27 27.3 0.1`` on the core bench deck still took gmin stepping at all four points.
+
+Each sweep now runs as a chain of short decks (``benches/sweep.py``). The first deck starts from the
+27 C point and each later one from the last solution of the deck before it, through a ``.nodeset``
+on every net of the bench and the leaf cells. No point lies more than 25 C from the solution it
+starts from. A deck whose codes may differ from those of its start sets no nodeset on the nets at a
+rail, because a code change flips them. With them set, the point after the slope code took gmin
+stepping at ss_cold. Only the first operating point of each bench run still takes gmin stepping.
+The trim bench at tt takes 1 min 18 s and the core bench 53 s. No sweep point of the trim bench
+takes gmin stepping at tt, ss_cold or ff_hot or in mismatch samples 1 and 2 at tt, and none of the
+core bench at tt or in those two samples.
+
+Started close to the solution, Newton meets the default tolerance (reltol 1e-3) while VREF is still
+up to 0.49 mV away from it, because the loops pull every node along by less than 0.6 mV per
+iteration near the end. The benches' decks therefore run at reltol and vntol 1e-7. The chained
+sweeps then agree with the gmin-stepped ones within 0.15 uV in VREF for the trim bench and 0.12 uV
+for the core bench at tt, and within 0.19 uV for the trim bench in mismatch samples 1 and 2 at tt
+(schematic).
+
+Supply rejection through the PTAT amplifier
+-------------------------------------------
+
+Row psrr is 39.8 dB at ss_cold against 45. Ac runs of the psrr deck at ss_cold (plain ngspice with
+signoff's header) put the ripple at iout and string_top (-39.3 and -40.3 dB) while the emitters
+stay quiet (VBE -60.8 dB). The source-to-gate ripple of the PTAT mirrors, VDD minus gp, is
+-50.1 dB, against -70.4 and -66.9 dB for g1 and g2, and A1's input error is -52.0 dB: A1's output
+does not follow VDD at 1 kHz, so IP is modulated and reaches VREF through the m IP copy. With A1
+replaced by a behavioural amplifier whose output follows VDD the row reads 54.5 dB, and with one
+whose output follows ground 30.2 dB. A Miller capacitor of wcap 90 (about 16 pF) on A1, whose
+second stage is a pfet, gives 53.1 dB at ss_cold and 70.2 dB at tt, but moves the PTAT crossover
+from 17 to 31 kHz down to 2.7 to 4.9 kHz. It is not taken in, because settling is already too slow;
+it comes back with the slew boost.
+
+Degenerated copy groups not taken in
+------------------------------------
+
+A core with every copy group degenerated by res_high_po units was drawn up on a branch: pfet copy
+units of W=30 or 48, L=10 with source networks of nine units to VDD, NMOS sink units of W=12 L=12
+with their own networks, n = 18/5 in both n I1 and n I2, the core's cascodes on replicas of their
+own, and the start-up sense built like a core leg. With ideal amplifiers its nominal bow fell to
+1.3 ppm/C (core bench at tt). With the real amplifiers the degenerated legs need about 0.1 V more
+gate swing, and A2 slews g1 at about 1.3 mV/us, so VREF reached its final value only about 165 us
+after the supply ramp at tt. The function bench then read 0.5919 V at tt and 0.2558 V at ss_cold
+at 140 to 150 us (``signoff sim signoff/bandgap.toml function`` at each corner), and the branch was
+not merged, because its trim values and its core bench had not been run at the corners with the
+sweep chains. The core waits for an amplifier that slews.
+
+Function bench read VREF before it settled
+------------------------------------------
+
+The function bench averaged VREF from 140 to 150 us after the supply ramp, while settling at
+ss_cold takes 166 us, so it read 0.5968 V at ss_cold where the operating point gives 0.6033 V
+(``signoff run`` and the psrr bench's operating point). The bench now runs to 300 us and reads from
+290 to 300 us, because rows function and function_tt judge the settled output; rows settle and
+settle_enable judge the time.
