@@ -10,9 +10,12 @@ TYPICAL_BENCHES := function supply line psrr noise loops startup enable trim
 CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
 CROSSING_BENCHES := amp function startup loops trim_low trim_high
 
-.PHONY: all netlists typical crossings test trim-values clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/bandgap_core.gds
 
-all: netlists
+.PHONY: all netlists layout plot typical crossings test trim-values clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +28,15 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	test -s $@
 	if [ $* = bandgap_amp ]; then \
 	  sed -i 's/^\.subckt bandgap_amp .*/& wpair=40 wcap=20/' $@; fi
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/bandgap_core.tcl
+	mkdir -p build/layout
+	LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) < $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	grep "^bandgap_core:" build/layout/magic.log
+	test -s $@
 
 xschem/bandgap_trim.sch xschem/bandgap_string.sch: xschem/trim_string.py
 	python3 xschem/trim_string.py
@@ -58,8 +70,9 @@ crossings: netlists $(PYTHON)
 	  if grep -q "not measured\|SIGNOFF ERROR\|Traceback" build/crossings/$${corner}_$$bench.txt; then status=1; fi; \
 	done; done; exit $$status
 
-test: netlists $(PYTHON)
+test: netlists layout $(PYTHON)
 	$(WITH_VENV) python -m pytest -q tests
+	$(WITH_VENV) signoff run signoff/bandgap_core.toml
 	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:

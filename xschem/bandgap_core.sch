@@ -377,22 +377,3 @@ C {lab_pin.sym} 580 500 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 620 470 0 1 {name=l128 lab=r1}
 C {lab_pin.sym} 620 500 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 620 530 0 1 {name=l130 lab=r1}
-T {estimated wire loads} 1500 100 0 0 0.25 0.25 {}
-C {capa.sym} 1500 200 0 0 {name=C1 value=30f m=1}
-C {lab_pin.sym} 1500 170 0 1 {name=l107 lab=gp}
-C {lab_pin.sym} 1500 230 0 1 {name=l108 lab=VSS}
-C {capa.sym} 1600 200 0 0 {name=C2 value=30f m=1}
-C {lab_pin.sym} 1600 170 0 1 {name=l109 lab=g1}
-C {lab_pin.sym} 1600 230 0 1 {name=l110 lab=VSS}
-C {capa.sym} 1700 200 0 0 {name=C3 value=30f m=1}
-C {lab_pin.sym} 1700 170 0 1 {name=l111 lab=g2}
-C {lab_pin.sym} 1700 230 0 1 {name=l112 lab=VSS}
-C {capa.sym} 1800 200 0 0 {name=C4 value=20f m=1}
-C {lab_pin.sym} 1800 170 0 1 {name=l113 lab=ve1}
-C {lab_pin.sym} 1800 230 0 1 {name=l114 lab=VSS}
-C {capa.sym} 1900 200 0 0 {name=C5 value=20f m=1}
-C {lab_pin.sym} 1900 170 0 1 {name=l115 lab=ve2}
-C {lab_pin.sym} 1900 230 0 1 {name=l116 lab=VSS}
-C {capa.sym} 2000 200 0 0 {name=C6 value=20f m=1}
-C {lab_pin.sym} 2000 170 0 1 {name=l117 lab=iout}
-C {lab_pin.sym} 2000 230 0 1 {name=l118 lab=VSS}
