@@ -11,6 +11,8 @@ units internal
 snap internal
 
 set ports {VDD VSS gp g1 g2 vcp vcn ve1 vn r1 ve2 r2_drive r2_base iout}
+# inner nets that benches probe, labelled so that a faulty layout still names them
+set probes {ve0}
 
 # pitches in um
 set res_pitch 2.0
@@ -214,9 +216,10 @@ proc mos_row {y units {pitch ""}} {
 # pnp array, 8 x 8 at the kit's step: Q1 at the centre, Q0 around it, Q2 and dummies on the ring
 
 proc pnp_net {row column} {
-    if {$row in {3 4} && $column in {3 4}} { return ve1 }
+    set unit [list $row $column]
+    if {$unit in {{3 3} {3 4} {4 3} {4 4}}} { return ve1 }
     if {$row >= 1 && $row <= 6 && $column >= 1 && $column <= 6} { return ve0 }
-    if {[list $row $column] in {{0 3} {7 4} {4 0} {3 7}}} { return ve2 }
+    if {$unit in {{0 3} {7 4} {4 0} {3 7}}} { return ve2 }
     return dummy
 }
 
@@ -458,7 +461,7 @@ foreach net $spines {
     set ys [lsort -real $spine_ys($net)]
     set x $spine_x($net)
     rect metal4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.4}]
-    if {$net in $ports} {
+    if {$net in $ports || $net in $probes} {
         set yl [lindex $ys end]
         box values [grid [expr {$x - 0.2}]]um [grid [expr {$yl - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$yl + 0.2}]]um
         label $net c metal4
