@@ -12,6 +12,7 @@ CROSSING_BENCHES := amp function startup loops trim_low trim_high
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bandgap_core.gds
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout plot typical crossings test trim-values clean
 
@@ -37,6 +38,12 @@ $(LAYOUT): layout/bandgap_core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	grep "^bandgap_core:" build/layout/magic.log
 	test -s $@
+
+# the picture in doc/ is committed; KLayout's Python module draws it from the built layout
+plot: doc/bandgap_core.png
+
+doc/bandgap_core.png: $(LAYOUT) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) $@ 800
 
 xschem/bandgap_trim.sch xschem/bandgap_string.sch: xschem/trim_string.py
 	python3 xschem/trim_string.py

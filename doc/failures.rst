@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the macro, with its cause and the fix that was made.
-Every figure comes from the schematic; each entry names the run that gave it.
+Every figure comes from the schematic unless the entry names the drawn core, and each entry names
+the run that gave it.
 
 Bias start-up shorted vbp to vbn at ss, -40 C
 ---------------------------------------------
@@ -347,3 +348,22 @@ ss_cold takes 166 us, so it read 0.5968 V at ss_cold where the operating point g
 (``signoff run`` and the psrr bench's operating point). The bench now runs to 300 us and reads from
 290 to 300 us, because rows function and function_tt judge the settled output; rows settle and
 settle_enable judge the time.
+
+Cascode stubs on their own gates
+--------------------------------
+
+The first extraction of the drawn core shorted vcp to the drains of the gp copies and vcn to iout
+(``signoff extract signoff/bandgap_core.toml bandgap_core``). The layout script halved the channel
+length of the L=1 cascodes in integer arithmetic, so the stub of each cascode's source landed on
+its gate stub. The script now halves in floating point, and the extraction matches the schematic.
+
+Latch-up distance in the tall copy units
+----------------------------------------
+
+The first DRC of the drawn core found 428 places of pfet diffusion and 330 of nfet diffusion more
+than 15 um from a tap (Magic's LU.2 and LU.3, ``signoff run signoff/bandgap_core.toml --only
+drc,lvs``), because the W=48 and W=24 units had a tap strip above them only. Each copy and cascode
+row now has a tap finger between every two units, at a unit pitch of 13 um for the pfet rows and
+15 um for the sink. The same run found metal2 narrower than via2, metal4 covering half of the
+via3 at each falling stub and spines under the least metal4 area. Each via now has pads of its
+own.

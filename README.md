@@ -44,9 +44,11 @@ Nothing is drawn yet, so every figure below comes from the schematic.
 ## Results
 
 Every figure comes from the schematic, in the `signoff run signoff/bandgap.toml` of `.ci/run` on a
-clean clone of this commit: the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-high R and C) and ff_hot (1.98 V, 125 C, low R and C), and over the mismatch samples that each row
-asks for (10 for the trim rows, 20 for the amplifier offset).
+clean clone of an earlier commit, before bandgap_core was drawn. The rows now simulate the core's
+extracted layout, and this table waits for the next clean run. The figures are the worst over the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R
+and C), and over the mismatch samples that each row asks for (10 for the trim rows, 20 for the
+amplifier offset).
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -93,13 +95,15 @@ starts cold and fell back to gmin stepping (see the failure notes).
 
 ## Building and checking
 
-The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice and `signoff`, the team's
-sign-off command. `signoff` judges the rows of the specification; only a run whose last line is
+The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic and `signoff`, the
+team's sign-off command. `signoff` judges the rows of the specification; only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is on the pending list.
 
     make typical    # the whole macro at typical, bench by bench, printing each row
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
-    make test       # unit tests of the measurement code and the trim procedure, then signoff run
+    make layout     # bandgap_core drawn by Magic into build/layout
+    make plot       # doc/bandgap_core.png from that layout, with KLayout's Python module
+    make test       # unit tests, then signoff run on the core's layout and on the macro
 
 Both make their own Python environment in `build/venv` (numpy, pytest) and build the netlists
 from the xschem schematics first. `.ci/run` installs what is missing and calls `make test`.
@@ -110,6 +114,7 @@ from the xschem schematics first. `.ci/run` installs what is missing and calls `
 | spice/ | the hand-written top level, wiring only |
 | benches/ | ngspice decks, the command benches (trim, core), the sweep chains and the measurement code; `crossings.toml` adds the crossing corners |
 | model/ | the trim procedure and its design values, fitted at typical by `fit_trim.py` |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws bandgap_core and the script of its picture |
+| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | doc/ | the design review table, the failure notes and the crossings |
