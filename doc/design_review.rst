@@ -316,7 +316,7 @@ The figures below are from the extracted layout unless a line says schematic.
      - 80.89 to 80.99 mV, caught
      - same run
    * - wall time of that run
-     - 1 min 36 s, 2 min 33 s of CPU
+     - 1 min 36 s, 2 min 32 s of CPU
      - same run on two cores
    * - function_tt
      - 0.60204 V, schematic 0.60204 V

@@ -1,8 +1,3 @@
-# rows of the kit's devices, top to bottom, joined through channels of metal3 tracks.
-# a terminal is a via1 on the device's metal1; it rises on metal2 to the channel above or
-# falls on metal4 to the channel below, so rising and falling stubs never meet. nets that
-# reach more than one channel, and the ports, run on metal4 spines left of the rows.
-
 set out $env(LAYOUT_GDS)
 drc off
 cellname rename (UNNAMED) bandgap_core
@@ -15,9 +10,9 @@ set ports {VDD VSS gp g1 g2 vcp vcn ve1 vn r1 ve2 r2_drive r2_base iout}
 set probes {ve0}
 
 # pitches in um
-set res_pitch 2.0
-set mos_pitch 13.0
-set leak_pitch 1.6
+set resistor_pitch 2.0
+set copy_pitch 13.0
+set replica_pitch 1.6
 set pnp_pitch 6.44
 set track_pitch 0.9
 set spine_pitch 1.0
@@ -33,9 +28,9 @@ proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half
 
 # device cells
 
-proc device {dev args} {
+proc device {name args} {
     box values 0 0 0 0
-    magic::gencell sky130::$dev proto {*}$args
+    magic::gencell sky130::$name proto {*}$args
     set cell [instance list celldef proto]
     select cell proto
     delete
@@ -48,24 +43,24 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-set cells(res) [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 42 guard 0]
-set cells(pmain) [device sky130_fd_pr__pfet_01v8 w 30 l 10 nf 1 guard 0]
-set cells(pwide) [device sky130_fd_pr__pfet_01v8 w 48 l 10 nf 1 guard 0]
-set cells(pcas) [device sky130_fd_pr__pfet_01v8 w 15 l 1 nf 1 guard 0]
-set cells(pcaswide) [device sky130_fd_pr__pfet_01v8 w 24 l 1 nf 1 guard 0]
-set cells(nmain) [device sky130_fd_pr__nfet_01v8 w 24 l 12 nf 1 guard 0]
-set cells(ncas) [device sky130_fd_pr__nfet_01v8 w 24 l 1 nf 1 guard 0]
-set cells(leak) [device sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.5 nf 1 guard 0]
+set cells(resistor) [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 42 guard 0]
+set cells(copy) [device sky130_fd_pr__pfet_01v8 w 30 l 10 nf 1 guard 0]
+set cells(copy_wide) [device sky130_fd_pr__pfet_01v8 w 48 l 10 nf 1 guard 0]
+set cells(cascode) [device sky130_fd_pr__pfet_01v8 w 15 l 1 nf 1 guard 0]
+set cells(cascode_wide) [device sky130_fd_pr__pfet_01v8 w 24 l 1 nf 1 guard 0]
+set cells(sink) [device sky130_fd_pr__nfet_01v8 w 24 l 12 nf 1 guard 0]
+set cells(sink_cascode) [device sky130_fd_pr__nfet_01v8 w 24 l 1 nf 1 guard 0]
+set cells(replica) [device sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.5 nf 1 guard 0]
 set cells(pnp) [device sky130_fd_pr__pnp_05v5_W3p40L3p40]
 
 # width, length, gate contact offset beyond the channel
-set mos(pmain) {30 10 0.32 p}
-set mos(pwide) {48 10 0.32 p}
-set mos(pcas) {15 1 0.32 p}
-set mos(pcaswide) {24 1 0.32 p}
-set mos(nmain) {24 12 0.275 n}
-set mos(ncas) {24 1 0.275 n}
-set mos(leak) {0.42 0.5 0.275 n}
+set sizes(copy) {30 10 0.32 p}
+set sizes(copy_wide) {48 10 0.32 p}
+set sizes(cascode) {15 1 0.32 p}
+set sizes(cascode_wide) {24 1 0.32 p}
+set sizes(sink) {24 12 0.275 n}
+set sizes(sink_cascode) {24 1 0.275 n}
+set sizes(replica) {0.42 0.5 0.275 n}
 
 # symmetric interleave: half of each group spread evenly, the odd units in the middle, then the mirror
 
@@ -101,7 +96,10 @@ proc interleave {groups} {
     return [concat $half $middle [lreverse $half]]
 }
 
-# terminals: x y net dir, with dir up or down
+# terminals: x y net direction. a terminal is a via1 on the device's metal1 that rises on
+# metal2 to the channel above its row or falls on metal4 to the channel below, so rising and
+# falling stubs never meet. channels hold metal3 tracks, and nets that reach more than one
+# channel, and the ports, run on metal4 spines left of the rows.
 
 set terminals {}
 
@@ -112,13 +110,13 @@ proc terminal {x y net dir} {
 
 # resistor row: chains {name units first_net last_net}, two shorted dummies at each end
 
-proc res_row {y chains} {
-    global cells res_pitch
+proc resistor_row {y chains} {
+    global cells resistor_pitch
     set groups {}
     foreach chain $chains { lappend groups [lindex $chain 0] [lindex $chain 1] }
     set sequence [concat {dummy dummy} [interleave $groups] {dummy dummy}]
     foreach chain $chains { set unit([lindex $chain 0]) 0 }
-    set x [expr {$res_pitch / 2.0}]
+    set x [expr {$resistor_pitch / 2.0}]
     foreach name $sequence {
         if {$name eq "dummy"} {
             set top VSS
@@ -138,10 +136,10 @@ proc res_row {y chains} {
                 set bottom $previous
             }
         }
-        if {$y ne ""} { place $cells(res) $x $y }
+        if {$y ne ""} { place $cells(resistor) $x $y }
         terminal $x 22.4 $top up
         terminal $x -22.4 $bottom down
-        set x [expr {$x + $res_pitch}]
+        set x [expr {$x + $resistor_pitch}]
     }
     return {23.4 -23.9}
 }
@@ -150,21 +148,21 @@ proc res_row {y chains} {
 
 proc tap_strip {y x1 x2 yt type net xs {fingers {}} {low 0}} {
     if {$type eq "p"} {
-        set diff nsubdiff
-        set cont nsubdiffcont
+        set diffusion nsubdiff
+        set contact nsubdiffcont
     } else {
-        set diff psubdiff
-        set cont psubdiffcont
+        set diffusion psubdiff
+        set contact psubdiffcont
     }
     if {$y ne ""} {
         set yy [expr {$y + $yt}]
-        rect $diff $x1 [expr {$yy - 0.3}] $x2 [expr {$yy + 0.3}]
-        rect $cont [expr {$x1 + 0.2}] [expr {$yy - 0.1}] [expr {$x2 - 0.2}] [expr {$yy + 0.1}]
+        rect $diffusion $x1 [expr {$yy - 0.3}] $x2 [expr {$yy + 0.3}]
+        rect $contact [expr {$x1 + 0.2}] [expr {$yy - 0.1}] [expr {$x2 - 0.2}] [expr {$yy + 0.1}]
         rect locali [expr {$x1 + 0.1}] [expr {$yy - 0.1}] [expr {$x2 - 0.1}] [expr {$yy + 0.1}]
         # fingers between the units keep every diffusion within the latch-up distance of a tap
         foreach x $fingers {
-            rect $diff [expr {$x - 0.3}] [expr {$y + $low}] [expr {$x + 0.3}] $yy
-            rect $cont [expr {$x - 0.1}] [expr {$y + $low + 0.2}] [expr {$x + 0.1}] [expr {$yy - 0.1}]
+            rect $diffusion [expr {$x - 0.3}] [expr {$y + $low}] [expr {$x + 0.3}] $yy
+            rect $contact [expr {$x - 0.1}] [expr {$y + $low + 0.2}] [expr {$x + 0.1}] [expr {$yy - 0.1}]
             rect locali [expr {$x - 0.1}] [expr {$y + $low + 0.1}] [expr {$x + 0.1}] $yy
         }
         foreach x $xs {
@@ -177,19 +175,19 @@ proc tap_strip {y x1 x2 yt type net xs {fingers {}} {low 0}} {
 
 # transistor row: units {kind source gate drain}, each unit in the same orientation
 
-proc mos_row {y units {pitch ""}} {
-    global cells mos mos_pitch
-    if {$pitch eq ""} { set pitch $mos_pitch }
+proc transistor_row {y units {pitch ""}} {
+    global cells sizes copy_pitch
+    if {$pitch eq ""} { set pitch $copy_pitch }
     set x [expr {$pitch / 2.0}]
     set high 0
     foreach unit $units {
         lassign $unit kind source gate drain
-        lassign $mos($kind) w l offset type
+        lassign $sizes($kind) w l offset type
         set high [expr {max($high, $w / 2.0 + $offset)}]
         if {$y ne ""} { place $cells($kind) $x $y }
         set side [expr {$l / 2.0 + 0.145}]
         set reach [expr {$w > 1 ? $w / 2.0 - 0.2 : 0.05}]
-        if {$kind eq "leak"} {
+        if {$kind eq "replica"} {
             terminal [expr {$x - $side}] [expr {-$reach}] $source down
         } else {
             terminal [expr {$x - $side}] $reach $source up
@@ -201,11 +199,11 @@ proc mos_row {y units {pitch ""}} {
     set width [expr {$x - $pitch / 2.0}]
     set yt [expr {$high + 1.0}]
     set net [expr {$type eq "p" ? "VDD" : "VSS"}]
-    set step [expr {$kind eq "leak" ? 8 : 1}]
+    set step [expr {$kind eq "replica" ? 8 : 1}]
     set taps {}
     set fingers {}
     for {set k 0} {$k <= [llength $units]} {incr k $step} { lappend taps [expr {$k * $pitch}] }
-    if {$kind ne "leak"} { set fingers $taps }
+    if {$kind ne "replica"} { set fingers $taps }
     tap_strip $y -0.3 [expr {$width + 0.3}] $yt $type $net $taps $fingers [expr {-$high + 0.3}]
     if {$type eq "p" && $y ne ""} {
         rect nwell -0.9 [expr {$y - $high - 0.6}] [expr {$width + 0.9}] [expr {$y + $yt + 0.5}]
@@ -223,7 +221,7 @@ proc pnp_net {row column} {
     return dummy
 }
 
-proc pnp_row {y} {
+proc pnp_array {y} {
     global cells pnp_pitch
     set offsets {ve0 -1.0 ve1 0.0 ve2 1.0}
     set top [expr {7 * $pnp_pitch + 6.7}]
@@ -253,7 +251,7 @@ proc pnp_row {y} {
 
 # the rows
 
-proc copy_rows {groups dummy_kind main_kind cascode_kind cascode_gate dummy_net} {
+proc copy_rows {groups main_kind cascode_kind cascode_gate dummy_net} {
     set counts {}
     foreach group $groups { lappend counts [lindex $group 0] [lindex $group 1] }
     set pattern [concat dummy [interleave $counts] dummy]
@@ -275,22 +273,22 @@ proc copy_rows {groups dummy_kind main_kind cascode_kind cascode_gate dummy_net}
 # group: name units source gate drain cascode_drain
 lassign [copy_rows {
     {MP0 7 sp0 gp dq0 vn} {MP1 14 sp1 gp dq1 ve1} {MP2 11 sp2 gp dq2p ve2} {MPM 6 spm gp dpm iout}
-} dummy pmain pcas vcp VDD] gp_main gp_cascode
+} copy cascode vcp VDD] gp_main gp_cascode
 lassign [copy_rows {
     {MG1O 18 s1o g1 dio iout} {MG1Q 5 s1q g1 dq2i ve2} {MG1R 5 s1r g1 dr1 r1}
-} dummy pwide pcaswide vcp VDD] g1_main g1_cascode
+} copy_wide cascode_wide vcp VDD] g1_main g1_cascode
 lassign [copy_rows {
     {MG2R 10 s2r g2 dr2 r2_drive} {MG2S 10 s2s g2 ds2 nd}
-} dummy pwide pcaswide vcp VDD] g2_main g2_cascode
+} copy_wide cascode_wide vcp VDD] g2_main g2_cascode
 # the sink: cascode above, drain up in both rows
 lassign [copy_rows {
     {MN 5 ns nd sn ns} {MNO 18 nso nd sno nso}
-} dummy nmain ncas vcn VSS] sink_main sink_cascode
+} sink sink_cascode vcn VSS] sink_main sink_cascode
 set sink_cascode [lmap unit $sink_cascode {
     lassign $unit kind - gate source
     list $kind [dict get {ns nd nso iout VSS VSS} $source] $gate $source
 }]
-set leak_units [lrepeat 156 {leak r1 VSS r1}]
+set replica_units [lrepeat 156 {replica r1 VSS r1}]
 
 proc chains {prefix count units first last} {
     set list {}
@@ -301,31 +299,31 @@ proc chains {prefix count units first last} {
 }
 
 set rows [list \
-    [list res [concat [chains RP0 2 24 VDD sp0] [chains RP1 3 18 VDD sp1] [chains RP2 2 15 VDD sp2] [chains RPM 2 28 VDD spm]]] \
-    [list mos $gp_main] \
-    [list mos $gp_cascode] \
-    [list res [concat [chains RG1O 8 10 VDD s1o] [chains RG1Q 2 9 VDD s1q] [chains RG1R 4 18 VDD s1r]]] \
-    [list mos $g1_main] \
-    [list mos $g1_cascode] \
-    [list res [concat [chains RG2R 4 24 VDD s2r] [chains RG2S 4 24 VDD s2s]]] \
-    [list mos $g2_main] \
-    [list mos $g2_cascode] \
-    [list mos $sink_cascode 15.0] \
-    [list mos $sink_main 15.0] \
-    [list res [concat [chains RN 3 27 sn VSS] [chains RNO 4 10 sno VSS]]] \
-    [list res [concat {{R0 5 vn r0p}} [chains R0P 4 3 r0p ve0] {{R1 30 r1 VSS} {R2 35 r2_base VSS}}]] \
-    [list leak $leak_units] \
+    [list resistors [concat [chains RP0 2 24 VDD sp0] [chains RP1 3 18 VDD sp1] [chains RP2 2 15 VDD sp2] [chains RPM 2 28 VDD spm]]] \
+    [list transistors $gp_main] \
+    [list transistors $gp_cascode] \
+    [list resistors [concat [chains RG1O 8 10 VDD s1o] [chains RG1Q 2 9 VDD s1q] [chains RG1R 4 18 VDD s1r]]] \
+    [list transistors $g1_main] \
+    [list transistors $g1_cascode] \
+    [list resistors [concat [chains RG2R 4 24 VDD s2r] [chains RG2S 4 24 VDD s2s]]] \
+    [list transistors $g2_main] \
+    [list transistors $g2_cascode] \
+    [list transistors $sink_cascode 15.0] \
+    [list transistors $sink_main 15.0] \
+    [list resistors [concat [chains RN 3 27 sn VSS] [chains RNO 4 10 sno VSS]]] \
+    [list resistors [concat {{R0 5 vn r0p}} [chains R0P 4 3 r0p ve0] {{R1 30 r1 VSS} {R2 35 r2_base VSS}}]] \
+    [list replicas $replica_units] \
     [list pnp {}] \
 ]
 
 proc build_row {row y} {
-    global leak_pitch
+    global replica_pitch
     lassign $row kind data pitch
     switch $kind {
-        res { return [res_row $y $data] }
-        mos { return [mos_row $y $data $pitch] }
-        leak { return [mos_row $y $data $leak_pitch] }
-        pnp { return [pnp_row $y] }
+        resistors { return [resistor_row $y $data] }
+        transistors { return [transistor_row $y $data $pitch] }
+        replicas { return [transistor_row $y $data $replica_pitch] }
+        pnp { return [pnp_array $y] }
     }
 }
 
