@@ -9,7 +9,8 @@ trim at 27 C sets a 6-bit slope code on R2 and a 6-bit magnitude code on the str
 
 The macro is built as first-cut transistors and runs at every corner. Several rows of the
 specification are not met yet; each stands in `signoff/pending` with its best figure and reason.
-Nothing is drawn yet, so every figure below comes from the schematic.
+Only bandgap_core is drawn (`layout/bandgap_core.tcl`, picture `doc/bandgap_core.png`), and the
+benches now simulate its extraction. The results table below still comes from the schematic.
 
 ## Block diagram
 
