@@ -232,7 +232,7 @@ proc pnp_array {y} {
             set net [pnp_net $row $column]
             if {$y ne ""} {
                 place $cells(pnp) $x [expr {$y + $ybase}]
-                # base tied to the collector ring; a dummy's emitter to the base too
+                # base to the collector ring, and a dummy's emitter to its base
                 set yb [expr {$y + $ybase + 3.2}]
                 rect locali [expr {$x + 0.45}] $yb [expr {$x + 1.25}] [expr {$yb + 0.3}]
                 rect locali [expr {$x + 5.45}] $yb [expr {$x + 6.25}] [expr {$yb + 0.3}]
