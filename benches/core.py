@@ -113,9 +113,10 @@ class Core:
 
         simulate(name, name, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
         self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
-        for sweep, codes in sweeps:
-            start = chain.read_state(self.folder / f"{sweep}_start.raw", DEPTH)
-            chain.run(self.folder / sweep, sweep, start, simulate, PROBES, DEPTH, codes)
+        if sweeps:
+            start = chain.read_state(self.folder / f"{sweeps[0][0]}_start.raw", DEPTH)
+            chain.run_many([(self.folder / sweep, codes) for sweep, codes in sweeps], name, start,
+                           simulate, PROBES, DEPTH, self.vdd)
 
     def point(self, name):
         return ["dc temp 27 27 1", f"wrdata {self.folder / name}.txt {PROBES}"]

@@ -5,8 +5,9 @@ from benches.measure import MeasureError
 
 FIRST, LAST, STEP = -40, 125, 5
 START = 27
-# a solution is a close enough start for points up to this far from it
-REACH = 25
+# a solution is a close enough start for points up to 25 C colder or 100 C warmer; a
+# colder point further off needs gmin stepping (trim bench, tt, one sample, point by point)
+REACH = {-1: 25, 1: 100}
 # Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3
 OPTIONS = ".options reltol=1e-7 vntol=1e-7"
 # nets this close to a rail are logic, which a code change flips
@@ -24,7 +25,7 @@ def segments():
         points = sorted((t for t in temperatures() if (t - START) * sign > 0), key=lambda t: abs(t - START))
         groups, seed = [[]], START
         for point in points:
-            if abs(point - seed) > REACH:
+            if abs(point - seed) > REACH[sign]:
                 seed = groups[-1][-1]
                 groups.append([])
             groups[-1].append(point)
@@ -42,18 +43,37 @@ def run(path, title, start, simulate, probes, depth, prefix=()):
 
     simulate(name, title, commands, state) runs one deck in the folder of path.
     """
-    path = Path(path)
-    tables = []
+    run_many([(path, list(prefix))], title, start, simulate, probes, depth)
+
+
+def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
+    """Several sweeps, each a path and the alter lines that set its codes, through one chain of decks.
+
+    Every deck runs its segment for each sweep in turn, so the circuit is read once per
+    segment; the next deck starts from the state of the first sweep, without the nets at a
+    rail of supply when one is given, because the other sweeps' codes differ.
+    """
+    sweeps = [(Path(path), list(prefix)) for path, prefix in sweeps]
+    if not sweeps:
+        raise MeasureError("no sweep to run")
+    tables = {path: [] for path, _ in sweeps}
 
     def deck(groups, state):
-        parts = [path.with_name(f"{path.name}_from{group[0]}") for group in groups]
-        lines = list(prefix)
-        for group, part in zip(groups, parts):
-            lines += commands(group, part.with_suffix(".txt"), probes, part.with_suffix(".raw"))
-            tables.append(part.with_suffix(".txt"))
+        lead = sweeps[0][0]
+        lines, ends = [], []
+        for path, prefix in sweeps:
+            lines += prefix
+            for group in groups:
+                part = path.with_name(f"{path.name}_from{group[0]}")
+                lines += commands(group, part.with_suffix(".txt"), probes, part.with_suffix(".raw"))
+                tables[path].append(part.with_suffix(".txt"))
+                if path == lead:
+                    ends.append(part.with_suffix(".raw"))
         span = ", ".join(f"{group[0]} to {group[-1]} C" for group in groups)
-        simulate(parts[0].name, f"{title}, {span}", lines, state)
-        return [read_state(part.with_suffix(".raw"), depth) for part in parts]
+        if supply is not None:
+            state = analog(state, supply)
+        simulate(f"{lead.name}_from{groups[0][0]}", f"{title}, {span}", lines, state)
+        return [read_state(end, depth) for end in ends]
 
     # the first group of each direction starts from START, so they share a deck
     directions = segments()
@@ -61,7 +81,8 @@ def run(path, title, start, simulate, probes, depth, prefix=()):
     for groups, state in zip(directions, ends):
         for group in groups[1:]:
             state = deck([group], state)[0]
-    merge(tables, path.with_suffix(".txt"))
+    for path, _ in sweeps:
+        merge(tables[path], path.with_suffix(".txt"))
 
 
 def read_state(path, depth):
@@ -89,8 +110,20 @@ def read_state(path, depth):
     return state
 
 
+# Under hsa every nodeset costs time in every Newton iteration until the point converges
+# (about 0.25 ms each on the macro), so the inner nodes of unit chains (name[3], name_3) and the
+# nets of the tap regions and the string are left out. They are linear and follow from the rest.
+LINEAR_CELLS = ("xtrim", "xstring")
+CHAIN_NODE = re.compile(r".*(\[\d+\]|_\d+)")
+
+
+def guides(net):
+    parts = net.split(".")
+    return not CHAIN_NODE.fullmatch(parts[-1]) and not any(part in LINEAR_CELLS for part in parts[:-1])
+
+
 def nodesets(state):
-    return [f".nodeset v({net})={value:.12g}" for net, value in state.items()]
+    return [f".nodeset v({net})={value:.12g}" for net, value in state.items() if guides(net)]
 
 
 def analog(state, supply):

@@ -134,9 +134,10 @@ class Bench:
                     alters.append(command)
         self.simulate(name, title, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
         self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
-        for sweep, codes in sweeps:
-            start = chain.read_state(self.folder / f"{sweep}_start.raw", DEPTH)
-            chain.run(self.folder / sweep, title, start, self.simulate, "v(vref) v(vbe)", DEPTH, codes)
+        if sweeps:
+            start = chain.read_state(self.folder / f"{sweeps[0][0]}_start.raw", DEPTH)
+            chain.run_many([(self.folder / sweep, codes) for sweep, codes in sweeps], title, start,
+                           self.simulate, "v(vref) v(vbe)", DEPTH, self.vdd)
 
     def simulate(self, name, title, commands, state):
         deck = self.write_deck(name, title, commands, state)

@@ -23,12 +23,12 @@ def test_segments_cover_the_sweep_once():
 def test_segments_start_at_27_and_stay_within_reach():
     down, up = sweep.segments()
     assert down[0] == [25, 20, 15, 10, 5]
-    assert up[0] == [30, 35, 40, 45, 50]
-    assert down[-1][-1] == -40 and up[-1][-1] == 125
-    for groups in (down, up):
+    assert up == [list(range(30, 130, 5))]
+    assert down[-1][-1] == -40
+    for sign, groups in ((-1, down), (1, up)):
         seed = sweep.START
         for group in groups:
-            assert max(abs(t - seed) for t in group) <= sweep.REACH
+            assert max(abs(t - seed) for t in group) <= sweep.REACH[sign]
             seed = group[-1]
 
 
@@ -57,6 +57,13 @@ def test_state_rejects(name):
 
 def test_nodesets():
     assert sweep.nodesets({"xdut.vn": 0.612345678901234}) == [".nodeset v(xdut.vn)=0.612345678901"]
+
+
+def test_nodesets_leave_out_linear_nets():
+    state = {"xdut.xcore.nd": 0.7, "xdut.xcore.rp1a[3]": 1.7, "xdut.xtrim.tap5": 0.6, "xstring.mid": 0.3,
+             "xdut.xa1.zero_12": 1.1, "xtrim": 0.5, "vref": 0.6, "xdut.xa1.stack_fa1": 1.2}
+    assert sweep.nodesets(state) == [".nodeset v(xdut.xcore.nd)=0.7", ".nodeset v(xtrim)=0.5", ".nodeset v(vref)=0.6",
+                                     ".nodeset v(xdut.xa1.stack_fa1)=1.2"]
 
 
 def test_analog_leaves_out_logic_at_the_rails():
@@ -98,3 +105,54 @@ def test_merge_rejects_a_missing_table(tmp_path):
     tables[2].unlink()
     with pytest.raises(MeasureError, match="part2.txt"):
         sweep.merge(tables, tmp_path / "sweep.txt")
+
+
+# chains of several sweeps
+
+def fake_simulate(decks):
+    """Writes what each dc command asks for: the temperature and a value per point, and a state."""
+    def simulate(name, title, lines, state):
+        decks.append((name, list(lines), dict(state)))
+        group = None
+        for line in lines:
+            words = line.split()
+            if words[:2] == ["dc", "temp"]:
+                first, last, step = (int(float(word)) for word in words[2:5])
+                group = list(range(first, last + (1 if step > 0 else -1), step))
+            elif words[0] == "wrdata":
+                Path(words[1]).write_text("".join(f" {t}  0.6 \n" for t in group))
+            elif words[0] == "write":
+                Path(words[1]).write_text(
+                    (CASES / "raw_state.raw").read_text().replace("6.010000000000000e-01", f"{group[-1] / 1000 + 0.6:.15e}"))
+    return simulate
+
+
+def test_run_many_reads_the_circuit_once_per_segment(tmp_path):
+    decks = []
+    sweeps = [(tmp_path / "trimmed", ["alter vslope5 dc=1.8"]), (tmp_path / "untrimmed", ["alter vslope5 dc=0"])]
+    sweep.run_many(sweeps, "test", {"vref": 0.6, "slope5": 1.8}, fake_simulate(decks), "v(vref)", 2, 1.8)
+    groups = [group for groups in sweep.segments() for group in groups]
+    assert len(decks) == len(groups) - 1
+    for name, lines, _ in decks:
+        assert lines.index("alter vslope5 dc=1.8") < lines.index("alter vslope5 dc=0")
+    for path, _ in sweeps:
+        rows = path.with_suffix(".txt").read_text().splitlines()
+        assert [float(row.split()[0]) for row in rows] == sweep.temperatures()
+
+
+def test_run_many_starts_each_deck_from_the_first_sweep_without_its_logic(tmp_path):
+    decks = []
+    sweeps = [(tmp_path / "trimmed", []), (tmp_path / "untrimmed", [])]
+    sweep.run_many(sweeps, "test", {"vref": 0.6, "slope5": 1.8}, fake_simulate(decks), "v(vref)", 2, 1.8)
+    starts = {name: state for name, _, state in decks}
+    assert starts["trimmed_from25"] == {"vref": 0.6}
+    # the deck of 0 to -20 C starts where the trimmed sweep ended, at 5 C
+    assert starts["trimmed_from0"]["vref"] == pytest.approx(0.605)
+    assert starts["trimmed_from-25"]["vref"] == pytest.approx(0.58)
+
+
+def test_run_many_fails_on_a_missing_segment(tmp_path):
+    def simulate(name, title, lines, state):
+        pass
+    with pytest.raises(MeasureError, match="no such file"):
+        sweep.run_many([(tmp_path / "a", [])], "test", {"vref": 0.6}, simulate, "v(vref)", 2)
