@@ -3,7 +3,7 @@ amplifier offset, gain, input pair handover and supply current, A1 and A2/A3 siz
 * bias from the macro's own bias cell, enabled by logic through its source resistance
 vsupply vdd 0 {vdd}
 ren vdd en 20k
-xbias vdd 0 en vbn vbp vcn vcp enb gate gate gate ve1 bandgap_bias
+xbias vdd 0 en vbn vbp vcn vcp enb vcp_core vcn_core gate gate gate ve1 bandgap_bias
 * the bias senses the core through gp; the gate nets sit near their operating level
 vgate gate 0 {vdd - 1.2}
 rve1 ve1 0 1meg
