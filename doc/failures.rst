@@ -347,3 +347,70 @@ ss_cold takes 166 us, so it read 0.5968 V at ss_cold where the operating point g
 (``signoff run`` and the psrr bench's operating point). The bench now runs to 300 us and reads from
 290 to 300 us, because rows function and function_tt judge the settled output; rows settle and
 settle_enable judge the time.
+
+Amplifier offset with the degenerated core
+------------------------------------------
+
+With the degenerated core the loops bench gave crossovers of 5 to 12 kHz (PTAT) and 8 to 28 kHz
+(CTAT), phase margins of at least 72 degrees and gain margins of 12.4 to 18.6 dB at tt, ss_cold
+and ff_hot (``signoff sim signoff/bandgap.toml loops --corner tt``, ``ss_cold``, ``ff_hot``), so
+the first stage was doubled. Before each run the offset was itemized by device group: the
+input-referred change for 1 mV on the gate of each device, from an operating point of the
+amplifier bench, times that device's Pelgrom sigma (plain ngspice with signoff's header, typical,
+27 C). The old stage gave 0.90 and 0.85 mV this way (mirror 0.70, folding sources 0.47, pair 0.32
+and 0.17 mV), against 1.18 and 1.00 mV over 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pairs (um2)
+     - Folding sources, mirror (each side)
+     - Pelgrom sigma A1, A2/A3 (mV)
+     - Result
+   * - 8
+     - 4000, 800
+     - 4 units W=8 from vbp, 8 units W=0.5
+     - 0.30, 0.39 (folding 0.25, mirror 0.11)
+     - taken in, see below
+   * - 9
+     - 4000, 800
+     - 16 units W=4 from a local diode, 8 units W=0.5
+     - 0.19, 0.31 (folding 0.08, mirror 0.11)
+     - VREF stuck at 0.08 V at tt, 125 C
+
+In attempt 9 the local diode's net carries about 20 pF of gate and follows VDD up during the
+supply ramp. Its 56 nA reference pulls it down at about 3 mV/us, so the folding sources were
+still starved 120 us after the ramp and the loops latched (startup deck at tt, 125 C, plain
+ngspice on the signoff run's deck). A strongly inverted folding source needs a start-up
+pull-down of its gate net before it can be used.
+
+Attempt 8 is in the schematic: a 56 nA tail, folding sources of 58 nA from vbp, a mirror of
+W/L 1/320 at 30 nA, pairs of 4000 um2 (A1) and 800 um2 (A2, A3), and a Miller capacitor of
+wcap 60 on A1. Over 20 samples it gives 0.34 to 0.40 mV (A1) and 0.34 to 0.38 mV (A2/A3) at
+-40, 27 and 125 C of tt, ss_cold and ff_hot (``signoff sim signoff/bandgap.toml amp_offset
+--corner tt --samples 20``, and the other two corners). Both rows are still missed. The folding
+sources from vbp run at gm/Id near 10, which leaves them the largest share.
+
+Supply rejection with a larger A1 Miller capacitor
+--------------------------------------------------
+
+With wcap 60 on A1 (about 7 pF) and the doubled first stage, row psrr reads 58.9 dB at tt and
+63.0 dB at ss_cold (``signoff sim signoff/bandgap.toml psrr --corner tt``, ``ss_cold``). The PTAT
+loop then crosses at 5.9 to 6.7 kHz at tt, below the 30 to 80 kHz of the loop budget.
+
+Slew boost limited by the gain margin
+-------------------------------------
+
+A boost was built into each amplifier: a W=10 L=1 lvt pair with a 0.25 uA tail, whose drain
+currents are copied against a threshold of 0.7 of the tail (about 25 mV of input) and whose
+excess, at most about 76 nA, pulls node_b down or pushes it up. Its describing-function gain
+is at most about 2 x 76 nA / (pi x 25 mV), 1.9 uS, against about 0.9 uS of first-stage
+transconductance and a CTAT gain margin of 12.9 dB (4.4 times) at tt, -40 C. The startup bench
+settles in 161.8 us at -40 C and 201.2 us at 125 C at tt, against 179.6 and more than 220 us
+without the boost and 198.5 and 173.2 us with the old first stage (``signoff sim
+signoff/bandgap.toml startup --corner tt``). A boost that the gain margin allows adds less
+current than the 56 nA tail, so the CTAT Miller capacitors of about 16 pF still slew at a few
+millivolts per microsecond. Settling needs either smaller Miller capacitors with a faster second
+stage (the phase crossing near 150 to 220 kHz is the second-stage pole on the core's gate nets)
+or a boost that is switched off once the loops are near balance.
