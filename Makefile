@@ -48,6 +48,9 @@ doc/bandgap_core.png: $(LAYOUT) layout/plot.py
 xschem/bandgap_trim.sch xschem/bandgap_string.sch: xschem/trim_string.py
 	python3 xschem/trim_string.py
 
+xschem/bandgap_amp.sch: xschem/amp_schematic.py
+	python3 xschem/amp_schematic.py
+
 build/xschem:
 	mkdir -p $@
 

@@ -436,3 +436,15 @@ current than the 56 nA tail, so the CTAT Miller capacitors of about 16 pF still 
 millivolts per microsecond. Settling needs either smaller Miller capacitors with a faster second
 stage (the phase crossing near 150 to 220 kHz is the second-stage pole on the core's gate nets)
 or a boost that is switched off once the loops are near balance.
+
+Leakage replica booked twice on the extraction
+----------------------------------------------
+
+The first extraction of the drawn core read VREF 1.6 mV high at 125 C at tt (0.60404 V against
+0.60250 V on the schematic, ``signoff sim signoff/bandgap.toml function --corner tt --at
+temp=125``). Each of the 156 devices of the leakage replica had its drain and source on r1, and
+Magic gave every drain its own 0.12 um2 while it also gave the first device's source the whole
+diffusion of r1, drains included (57 um2 against 38 um2). The replica's sources now sit on a net of
+their own, lk, which floats as the inner nodes of the slope tree do, so the off channel carries the
+source junctions' leakage to r1 as before. The extraction now books 0.1218 um2 on each side of each
+device, and the same command reads 0.60215 V on the extraction.
