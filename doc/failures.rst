@@ -447,4 +447,5 @@ Magic gave every drain its own 0.12 um2 while it also gave the first device's so
 diffusion of r1, drains included (57 um2 against 38 um2). The replica's sources now sit on a net of
 their own, lk, which floats as the inner nodes of the slope tree do, so the off channel carries the
 source junctions' leakage to r1 as before. The extraction now books 0.1218 um2 on each side of each
-device, and the same command reads 0.60215 V on the extraction.
+device, and the same command reads 0.60215 V on the extraction and on the schematic (with the
+present amplifier).
