@@ -449,3 +449,8 @@ their own, lk, which floats as the inner nodes of the slope tree do, so the off 
 source junctions' leakage to r1 as before. The extraction now books 0.1218 um2 on each side of each
 device, and the same command reads 0.60215 V on the extraction and on the schematic (with the
 present amplifier).
+
+With its sources floating, each replica device carries less than two junctions' leakage, and the
+core bench's nominal bow rose from 1.24 to 3.63 ppm/C at tt (``signoff sim signoff/bandgap.toml
+core --corner tt --schematic --samples 0``). The same command gave 6.56, 1.55 and 12.18 ppm/C with
+126, 192 and 312 devices, so the replica is now 192 devices, and ff_hot gives 1.84 ppm/C.

@@ -288,7 +288,7 @@ set sink_cascode [lmap unit $sink_cascode {
     lassign $unit kind - gate source
     list $kind [dict get {ns nd nso iout VSS VSS} $source] $gate $source
 }]
-set replica_units [lrepeat 156 {replica lk VSS r1}]
+set replica_units [lrepeat 192 {replica lk VSS r1}]
 
 proc chains {prefix count units first last} {
     set list {}

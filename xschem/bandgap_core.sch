@@ -371,8 +371,8 @@ C {lab_pin.sym} 1200 220 0 1 {name=l104 lab=r2_base,r2n[33:0]}
 C {lab_pin.sym} 1200 280 0 1 {name=l105 lab=r2n[33:0],VSS}
 C {lab_pin.sym} 1180 250 0 0 {name=l106 lab=VSS}
 
-T {leakage replica of the slope tree: 156 devices of its size, off, drains on r1 and sources on the floating net lk as the tree's inner nodes, add to I1 the junction leakage that the tree adds to I2, so n (I1 - I2) keeps it out of VREF at 125 C; 30 more than the tree's 126 leave VREF flat from 110 to 125 C with the degenerated core (tt and ff, ideal amplifiers)} 600 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MLK[155:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {leakage replica of the slope tree: 192 devices of its size, off, drains on r1 and sources on the floating net lk as the tree's inner nodes, add to I1 the junction leakage that the tree adds to I2, so n (I1 - I2) keeps it out of VREF at 125 C; 192 leave the least nominal bow at tt with ideal amplifiers (126 and 156 gave 6.6 and 3.6 ppm/C, 192 gives 1.5, 312 gives 12.2)} 600 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MLK[191:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 620 470 0 1 {name=l128 lab=r1}
 C {lab_pin.sym} 620 500 0 1 {name=l129 lab=VSS}
