@@ -31,6 +31,17 @@ VREF_RANGE = (0.3, 0.9)
 VBE_RANGE = (0.3, 1.0)
 
 
+# the first deck's start, from a solved macro at 27 C: the core's nets near Vbe, the
+# pfet gates and cascode biases a fixed drop below the supply
+def guess(vdd):
+    core = {"vref": 0.61, "vbe": 0.668, "xdut.vn": 0.668, "xdut.r1": 0.668, "xdut.ve2": 0.681,
+            "xdut.sense": 0.681, "xdut.r2_drive": 0.698, "xdut.r2_base": 0.655, "xdut.iout": 0.647,
+            "xdut.vbn": 0.62, "xdut.vcn": 0.72, "xdut.vcn_core": 0.955}
+    below = {"xdut.gp": 1.21, "xdut.g1": 1.17, "xdut.g2": 1.135, "xdut.vbp": 1.14, "xdut.vcp": 1.26,
+             "xdut.vcp_core": 1.31}
+    return core | {net: vdd - drop for net, drop in below.items()}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -93,7 +104,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {TOP}",
             chain.OPTIONS,
-            *chain.nodesets(state),
+            *chain.nodesets(state or guess(self.vdd)),
             f"vvdd vdd 0 {self.vdd}",
             f"ven en_drive 0 {self.vdd}",
             "ren en_drive en 10k",
