@@ -312,6 +312,23 @@ sweeps then agree with the gmin-stepped ones within 0.15 uV in VREF for the trim
 for the core bench at tt, and within 0.19 uV for the trim bench in mismatch samples 1 and 2 at tt
 (schematic).
 
+Sweeps six times slower with the degenerated core
+-------------------------------------------------
+
+With the degenerated core the trim bench took 600 s of CPU time per sample at tt (``signoff sim
+signoff/bandgap.toml trim --corner tt --samples 2 --schematic``, 1201 s of user time), which would
+put the trim rows alone over the CI budget. Profiling one chain deck under ``ngbehavior=hsa``
+showed that the cost was neither the larger netlist nor the iteration count: with all 1283 net
+voltages of the last solution as nodesets, each Newton iteration took 330 ms, against 1.35 ms with
+none, because ngspice treats every nodeset node on every iteration until the point converges. Most
+of those nets were the inner nodes of unit chains (the core's res_high_po networks, the nulling
+resistors) and of the tap regions, which are linear and follow from the rest. The decks now set
+nodesets only on the other nets, about 120 on the macro, and the same 20-point sweep took 14 s
+against 85 s. The sweeps of several code sets also share one chain of decks, and a solution is a
+close enough start for points up to 100 C warmer (25 C colder, as before), which the point-by-point
+runs of the trim deck at tt showed. The same command now takes 242 s per sample and gives the same
+drift to 0.1 ppb/C, and the core bench takes 112 s per sample on the extracted core.
+
 Supply rejection through the PTAT amplifier
 -------------------------------------------
 
