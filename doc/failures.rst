@@ -326,8 +326,10 @@ resistors) and of the tap regions, which are linear and follow from the rest. Th
 nodesets only on the other nets, about 120 on the macro, and the same 20-point sweep took 14 s
 against 85 s. The sweeps of several code sets also share one chain of decks, and a solution is a
 close enough start for points up to 100 C warmer (25 C colder, as before), which the point-by-point
-runs of the trim deck at tt showed. The same command now takes 242 s per sample and gives the same
-drift to 0.1 ppb/C, and the core bench takes 112 s per sample on the extracted core.
+runs of the trim deck at tt showed. With the unit chains and the tap regions left out (the
+amplifiers' nulling-resistor nodes still set), the same command took 242 s per sample and gave the
+same drift within 0.001 ppm/C. With those nodes left out too, the core bench takes 112 s per sample
+on the extracted core (``signoff sim signoff/bandgap.toml core --corner tt --samples 2``).
 
 Supply rejection through the PTAT amplifier
 -------------------------------------------
