@@ -5,9 +5,9 @@ from benches.measure import MeasureError
 
 FIRST, LAST, STEP = -40, 125, 5
 START = 27
-# a solution is a close enough start for points up to 25 C colder or 100 C warmer; a
-# colder point further off needs gmin stepping (trim bench, tt, one sample, point by point)
-REACH = {-1: 25, 1: 100}
+# a solution is a close enough start for points up to 25 C away; further off, gmin stepping
+# takes over and can land on a false solution (trim_high bench at ss_cold, 65 C and up)
+REACH = {-1: 25, 1: 25}
 # Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3
 OPTIONS = ".options reltol=1e-7 vntol=1e-7"
 # nets this close to a rail are logic, which a code change flips

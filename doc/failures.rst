@@ -324,9 +324,10 @@ none, because ngspice treats every nodeset node on every iteration until the poi
 of those nets were the inner nodes of unit chains (the core's res_high_po networks, the nulling
 resistors) and of the tap regions, which are linear and follow from the rest. The decks now set
 nodesets only on the other nets, about 120 on the macro, and the same 20-point sweep took 14 s
-against 85 s. The sweeps of several code sets also share one chain of decks, and a solution is a
-close enough start for points up to 100 C warmer (25 C colder, as before), which the point-by-point
-runs of the trim deck at tt showed. With the unit chains and the tap regions left out (the
+against 85 s. The sweeps of several code sets also share one chain of decks. A reach of 100 C
+upward, which point-by-point runs of the trim deck at tt allowed, put the trim_high bench at
+ss_cold on false solutions from 65 C up after gmin stepping (``make crossings``), so every segment
+still starts within 25 C of its solution. With the unit chains and the tap regions left out (the
 amplifiers' nulling-resistor nodes still set), the same command took 242 s per sample and gave the
 same drift within 0.001 ppm/C. With those nodes left out too, the core bench takes 112 s per sample
 on the extracted core (``signoff sim signoff/bandgap.toml core --corner tt --samples 2``).

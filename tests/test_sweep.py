@@ -23,7 +23,7 @@ def test_segments_cover_the_sweep_once():
 def test_segments_start_at_27_and_stay_within_reach():
     down, up = sweep.segments()
     assert down[0] == [25, 20, 15, 10, 5]
-    assert up == [list(range(30, 130, 5))]
+    assert up[0] == [30, 35, 40, 45, 50]
     assert down[-1][-1] == -40
     for sign, groups in ((-1, down), (1, up)):
         seed = sweep.START
