@@ -194,10 +194,12 @@ the only drawn cell.
      - serious
      - Supply rejection 39.8 dB at 1 kHz at ss_cold, path unknown.
      - The path is found by an ac run and closed at its cause.
-     - row psrr. State: the path is A1's output gp, which does not follow VDD at 1 kHz (VDD minus
-       gp -50.1 dB against -70.4 and -66.9 dB for g1 and g2); a 16 pF Miller capacitor on A1 gives
-       53.1 dB at ss_cold but moves the PTAT crossover to 3 to 5 kHz, so it is not taken in yet.
-       Row psrr not met (plain ngspice ac runs at ss_cold, failure notes).
+     - row psrr. State: the path was A1's output gp, which did not follow VDD at 1 kHz (VDD minus
+       gp -50.1 dB against -70.4 and -66.9 dB for g1 and g2, plain ngspice ac runs at ss_cold). A1
+       now has a 60 pF Miller capacitor (wcap 60) beside its doubled first stage, and row psrr is
+       58.9, 63.0 and 65.2 dB at tt, ss_cold and ff_hot, met (``signoff sim signoff/bandgap.toml
+       psrr`` at each corner, schematic). The PTAT crossover fell to 4.6 to 9.0 kHz
+       (loop_crossover_budget).
    * - DR17
      - serious
      - Untrimmed sigma of 2.9 to 3.2% leaves about one part in twenty outside the magnitude range.
@@ -214,9 +216,13 @@ the only drawn cell.
      - serious
      - Every dc point of the temperature sweeps fell back to gmin stepping, about 6 s a point.
      - Under ngbehavior=hsa each point of a dc sweep starts cold. The sweeps run as chains of
-       short decks, each started from the last solution, at reltol 1e-7 (failure notes).
-     - the time of ``.ci/run`` on a clean clone, in the README. State: the trim bench at tt went
-       from 5 min 0 s to 1 min 18 s, and no sweep point takes gmin stepping.
+       short decks, each started from the last solution, at reltol 1e-7, and the decks set
+       nodesets only on the nonlinear nets, because every nodeset costs time in each Newton
+       iteration (failure notes).
+     - the time of ``.ci/run`` on a clean clone, in the README. State: with the old core the trim
+       bench at tt went from 5 min 0 s to 1 min 18 s. With the degenerated core it took 600 s of
+       CPU time per sample at tt with a nodeset on every net, and about 240 s with the nonlinear
+       nets alone; only the first operating point of a run takes gmin stepping.
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.
