@@ -254,6 +254,9 @@ def trim(bench, values):
 
 
 def forced(bench, slope, mag):
+    # solved at mid-scale codes first: from the guess alone the operating point at the end
+    # codes lands on the zero-current state at ss_cold
+    bench.run("start", "mid-scale codes, start", bench.point("start_27c"))
     bench.run("forced", f"codes {slope} and {mag}, sweep",
               alter_lines(slope, mag, bench.vdd) + bench.point("forced_27c") + bench.sweep("forced")
               + headroom_lines(bench))
