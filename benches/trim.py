@@ -29,6 +29,8 @@ FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
 # outside these windows fail the run instead of being trimmed.
 VREF_RANGE = (0.3, 0.9)
 VBE_RANGE = (0.3, 1.0)
+# step, stop and first saved time of the power-up transient, in seconds
+POWERUP = (0.5e-6, 300e-6, 298e-6)
 
 
 # the first deck's start, from a solved macro at 27 C: the core's nets near Vbe, the
@@ -104,7 +106,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {TOP}",
             chain.OPTIONS,
-            *chain.nodesets(state or guess(self.vdd)),
+            *chain.nodesets(state),
             f"vvdd vdd 0 {self.vdd}",
             f"ven en_drive 0 {self.vdd}",
             "ren en_drive en 10k",
@@ -133,7 +135,23 @@ class Bench:
     # under ngbehavior=hsa each point of a dc sweep starts from nothing, not
     # from the point before, so a sweep runs as a chain of short decks, each
     # started through .nodeset from the last solution of the one before
+    # Every operating point under hsa starts cold from the nodesets, and from the guess alone
+    # it can land on a state with the loops railed (VREF near 0 at ss_cold). The first state
+    # then comes from a power-up transient at mid-scale codes, as the macro starts on a chip.
+    def start(self):
+        self.simulate("start", "start from the guess", ["op", "write start_end.raw"], guess(self.vdd))
+        state = chain.read_state(self.folder / "start_end.raw", DEPTH)
+        if not VREF_RANGE[0] <= state.get("vref", 0.0) <= VREF_RANGE[1]:
+            self.simulate("powerup", "power-up transient", [f"tran {POWERUP[0]} {POWERUP[1]} {POWERUP[2]} uic",
+                                                           "write powerup_end.raw"], {})
+            state = chain.read_state(self.folder / "powerup_end.raw", DEPTH)
+            if not VREF_RANGE[0] <= state.get("vref", 0.0) <= VREF_RANGE[1]:
+                raise BenchError(f"powerup: VREF {state.get('vref')} V after the transient, so the core is off")
+        self.state = state
+
     def run(self, name, title, commands):
+        if not self.state:
+            self.start()
         main, sweeps, alters = [], [], []
         for command in commands:
             if isinstance(command, Sweep):
@@ -254,9 +272,6 @@ def trim(bench, values):
 
 
 def forced(bench, slope, mag):
-    # solved at mid-scale codes first: from the guess alone the operating point at the end
-    # codes lands on the zero-current state at ss_cold
-    bench.run("start", "mid-scale codes, start", bench.point("start_27c"))
     bench.run("forced", f"codes {slope} and {mag}, sweep",
               alter_lines(slope, mag, bench.vdd) + bench.point("forced_27c") + bench.sweep("forced")
               + headroom_lines(bench))

@@ -143,12 +143,52 @@ def fake_ngspice(folder, text, status=0):
     ("Error: unknown subckt bandgap", 0, "reported"),
     ("run simulation(s) aborted", 0, "reported"),
     ("no error printed", 1, "exited with 1"),
-    ("no readings written", 0, "forced_end.raw: no such file"),
+    ("no readings written", 0, "start_end.raw: no such file"),
 ])
 def test_bench_fails_on_simulator(fake_signoff, capsys, text, status, message):
     fake_ngspice(fake_signoff, text, status)
     assert bench.main(["--slope", "0", "--mag", "63"]) == 1
     assert message in capsys.readouterr().err
+
+
+# first state: the guess, else a power-up transient
+
+FAKE_STATE = """#!/usr/bin/env python3
+import re, sys
+deck = open(sys.argv[-1]).read()
+vref = {tran} if "tran " in deck else {op}
+for path in re.findall(r"^write (\\S+)", deck, re.M):
+    open(path, "w").write("Title: x\\nNo. Variables: 2\\nNo. Points: 1\\nVariables:\\n"
+                          "\\t0\\ttemp-sweep\\ttemp-sweep\\n\\t1\\tv(vref)\\tvoltage\\n"
+                          f"Values:\\n 0\\t27\\n\\t{{vref}}\\n")
+"""
+
+
+def fake_state(folder, op, tran):
+    script = folder / "ngspice"
+    script.write_text(FAKE_STATE.format(op=op, tran=tran))
+    script.chmod(0o755)
+
+
+def test_bench_starts_from_the_guess_when_it_holds(fake_signoff, capsys):
+    fake_state(fake_signoff, 0.6, 0.0)
+    assert bench.main(["--slope", "0", "--mag", "63"]) == 1
+    assert not (fake_signoff / "powerup.sp").exists()
+    assert ".nodeset v(vref)=0.6" in (fake_signoff / "forced.sp").read_text()
+
+
+def test_bench_powers_up_when_the_guess_lands_off(fake_signoff, capsys):
+    fake_state(fake_signoff, 0.002, 0.55)
+    assert bench.main(["--slope", "0", "--mag", "63"]) == 1
+    assert "tran " in (fake_signoff / "powerup.sp").read_text()
+    assert ".nodeset v(vref)=0.55" in (fake_signoff / "forced.sp").read_text()
+
+
+def test_bench_fails_when_the_core_stays_off(fake_signoff, capsys):
+    fake_state(fake_signoff, 0.002, 0.001)
+    assert bench.main(["--slope", "0", "--mag", "63"]) == 1
+    assert "after the transient, so the core is off" in capsys.readouterr().err
+    assert not (fake_signoff / "forced.sp").exists()
 
 
 # tap tables of non-uniform regions
