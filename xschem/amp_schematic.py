@@ -18,7 +18,7 @@ PORTS = [
 # stack units: every long device is a series stack of L=20 units
 UNIT_L = 20
 TAIL = (2, 2)
-FOLD = (8, 4)
+FOLD = (4, 16)
 MIRROR = (0.5, 8)
 ZERO_UNITS = 20
 
@@ -36,9 +36,16 @@ GROUPS = [
         ("M2", "nfet_01v8_lvt", "\\{wpair\\}", 4, "fold_b", "inp", "tail_n", "VSS", "matched to M1"),
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
               "about 56 nA, twice the old tail")),
-    ("folding sources", stack("MFA", "fold_a", "vbp", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "about 58 nA, 640 um2 for 0.25 mV at the input")
-     + stack("MFB", "fold_b", "vbp", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
+    ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
+                              "W/L 1/80, strongly inverted, 0.08 mV at the input")
+     + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
+     + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
+             "short diode at eight times the current, shared by both sides")
+     + [("MFR", "nfet_01v8", 2.4, 4, "fold_gate", "vbn", "VSS", "VSS", "0.6 uA, folding sources near 75 nA"),
+        ("MFS", "pfet_01v8", 0.5, 20, "fold_sense", "fold_gate", "VDD", "VDD", "twice a folding source"),
+        ("MFT", "nfet_01v8", 1.2, 8, "fold_sense", "vbn", "VSS", "VSS", "MFS's final current, about 150 nA"),
+        ("MFP", "pfet_01v8", 1, 0.5, "VSS", "fold_sense", "fold_gate", "VDD",
+         "pulls fold_gate down after the supply ramp until MFS conducts")]
      + [("M6", "pfet_01v8", 8, 1, "node_a", "vcp", "fold_a", "VDD", "cascode, low Vsg"),
         ("M7", "pfet_01v8", 8, 1, "node_b", "vcp", "fold_b", "VDD", "matched to M6")]),
     ("cascoded mirror load", [
