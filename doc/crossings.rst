@@ -107,6 +107,8 @@ every loop keeps at least 53.6 degrees, the amplifier keeps at least 128 dB of g
 
 - Row settle misses at every crossing, as at the locked corners, for the cause listed in the
   pending list.
-- The pfet start-up pair holds 0.60% of the input gm at ss with low resistors and capacitors,
-  -40 C, against 0.5% (0.42% at ss_cold). Its cause has not been traced yet. It is listed in
-  the pending list as crossing_pfet_share, to be mended with the amplifier.
+- The pfet start-up pair held 0.60% of the input gm at ss with low resistors and capacitors,
+  -40 C, against 0.5% (0.42% at ss_cold). With the doubled first stage and the folding sources
+  on their local diode it holds 0.25% there (``signoff sim benches/crossings.toml amp --corner
+  ss_cold_low_rc``, schematic), met. The other columns of the table were not rerun with this
+  amplifier.

@@ -146,10 +146,12 @@ the only drawn cell.
        first-stage loads.
      - Loads sized for the remainder of the offset line, itemized by device group.
      - rows offset_a1 and offset_a23 (``amp_offset`` bench, sigma of 20 samples at tt, ss_cold and
-       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: not met, 0.80 to 1.31 mV and 0.84
-       to 1.18 mV. Seven first stages were tried on copies (failure notes); the best reached
-       0.186 and 0.279 mV at tt, 27 C, but the macro then did not settle. The pfet pair's share
-       is at most 0.42% against 0.5%, met.
+       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: offset_a23 met, 0.270 to 0.293 mV; offset_a1 not met, 0.197 to 0.247 mV
+       against 0.2 (``signoff sim signoff/bandgap.toml amp_offset --corner tt --samples 20``, and
+       ``ss_cold`` and ``ff_hot``). The folding sources are strongly inverted stacks on a local
+       diode with a start-up pull-down (failure notes, attempt 10), which leaves A1 with the pair
+       (0.12 mV), the folding sources (0.09) and the mirror (0.11) by Pelgrom arithmetic. The pfet
+       pair's share is at most 0.17% (``amp`` bench at the three corners), met.
    * - DR12
      - serious
      - Weakly inverted copy errors scale as 1/T, so about 30% of their 27 C error survives the
@@ -180,16 +182,22 @@ the only drawn cell.
      - With the crossover fixed, a Miller stage's slew rate is set by gm/Id, and the VREF pole
        takes 6.9 time constants to 0.1%.
      - A first-stage current boost on large inputs; release and loops budgeted.
-     - rows settle and settle_enable at both temperature ends of every corner. State: not met,
-       166.3 and 76.5 us at ss_cold, -40 C; no boost is built (slew_boost).
+     - rows settle and settle_enable at both temperature ends of every corner. State: not met. With the folding sources on their local diode the startup
+       bench reads 188.1 us at tt, -40 C and does not settle within its record at tt, 125 C
+       (162.9 and 201.3 us before), 139.5 and 170.1 us at ff_hot and no settling at ss_cold
+       within the record; settle_enable reads 79.8 to 158.5 us over the three corners
+       (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``, each corner). The slow term is the PTAT loop, which winds gp up to 80 mV past its operating point
+       and returns at 1 to 2 mV/us (failure notes, settling attempts 11 to 22).
    * - DR15
      - serious
      - A boost whose describing-function gain exceeds a loop's gain margin makes a limit cycle that
        the ac bench cannot see.
      - Boost gain below each loop's gain margin; gain margins in the loop table.
      - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs
-       220 us and the enable record 210 us past the edge. State: the first CTAT loop has only 3.0 dB
-       at -40 C (tt, ss_cold and ff_hot), too little for a useful boost (slew_boost).
+       220 us and the enable record 210 us past the edge. State: the gain margins are 13.9 to 23.8 dB over tt, ss_cold and ff_hot
+       (table below). The boost (about 76 nA past 25 mV, at most 1.9 uS) stays below them. A boost
+       of 600 nA made a limit cycle of 3.3 us period in the startup deck; 300 nA did not at tt,
+       -40 C but breaks the rule (slew_boost).
    * - DR16
      - serious
      - Supply rejection 39.8 dB at 1 kHz at ss_cold, path unknown.
@@ -229,14 +237,18 @@ the only drawn cell.
        degenerated.
      - The replica built like the core's units.
      - rows settle and settle_enable. State: the replica is seven core gp units over the 12
-       units of R of the core's Q0 leg, so it carries IP/2 as that leg does; the rows themselves are
-       listed under DR14.
+       units of R of the core's Q0 leg, so it carries IP/2 as that leg does. A kick on the gate
+       nets, held by the same sense, brought the core's first current from 31.6 to 23.8 us at tt,
+       -40 C but did not shorten settling, and without the kick into ve1 the macro latched after
+       the EN pulse; it was not taken in (failure notes). The rows are listed under DR14.
 
 Loop crossovers and R-node poles
 --------------------------------
 
-From ``signoff run`` (CI, schematic), at tt. The R-node pole is the
-corner of the gate-to-node transfer in the voltage-injection run of each CTAT loop.
+From the loops bench at tt (``signoff sim signoff/bandgap.toml loops --corner tt``, schematic
+amplifiers and bias with the extracted core), with the folding sources on their local diode. The
+R-node pole is the corner of the gate-to-node transfer in the voltage-injection run of each CTAT
+loop.
 
 .. list-table::
    :header-rows: 1
@@ -246,27 +258,29 @@ corner of the gate-to-node transfer in the voltage-injection run of each CTAT lo
      - 27 C
      - 125 C
    * - PTAT (A1)
-     - 23.4 kHz, 58.4 deg
-     - 20.4 kHz, 62.5 deg
-     - 24.3 kHz, 57.8 deg
+     - 6.6 kHz, 74.0 deg
+     - 5.8 kHz, 75.3 deg
+     - 6.6 kHz, 73.5 deg
    * - first CTAT (A2, node r1)
-     - 85.5 kHz, 75.5 deg, 370 kHz
-     - 40.8 kHz, 90.7 deg, 366 kHz
-     - 21.8 kHz, 93.0 deg, 342 kHz
+     - 34.1 kHz, 65.0 deg, 239 kHz
+     - 27.2 kHz, 67.3 deg, 234 kHz
+     - 20.6 kHz, 69.5 deg, 221 kHz
    * - second CTAT (A3, node sense)
-     - 72.9 kHz, 69.7 deg, 187 kHz
-     - 41.7 kHz, 82.9 deg, 185 kHz
-     - 23.7 kHz, 87.7 deg, 175 kHz
+     - 34.4 kHz, 55.8 deg, 138 kHz
+     - 27.8 kHz, 58.9 deg, 137 kHz
+     - 21.7 kHz, 61.9 deg, 130 kHz
 
-Every R-node pole stays above twice its crossover at every corner; the closest is the sense node at
-ff_hot, -40 C (233 kHz against 96.5 kHz). The PTAT loop crosses below the 30 kHz
-of the loop budget and the first CTAT loop above its 80 kHz at -40 C, because the nulling zero
-flattens the gain and the crossover follows the first-stage gm with temperature.
+Every R-node pole stays above twice its crossover at tt, ss_cold and ff_hot; the closest is the
+sense node at ff_hot, -40 C (171 kHz against 43.0 kHz). Over the three corners the PTAT loop
+crosses at 4.6 to 8.8 kHz and the CTAT loops at 17.0 to 43.0 kHz, so the PTAT loop stays below
+the 30 kHz of the loop budget. The lowest phase margin is 51.2 degrees (second CTAT loop, ff_hot,
+-40 C).
 
 Gain margins
 ------------
 
-From ``signoff run`` on a clean clone (schematic), in dB, at -40, 27 and 125 C.
+From the loops bench at each corner (``signoff sim signoff/bandgap.toml loops --corner tt``,
+``ss_cold``, ``ff_hot``), in dB, at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -276,22 +290,22 @@ From ``signoff run`` on a clean clone (schematic), in dB, at -40, 27 and 125 C.
      - ss_cold
      - ff_hot
    * - PTAT (A1)
-     - 8.7, 9.4, 9.3
-     - 9.8, 10.5, 10.3
-     - 7.7, 8.4, 8.4
+     - 21.0, 22.4, 22.5
+     - 22.4, 23.8, 23.7
+     - 19.5, 20.9, 21.2
    * - first CTAT (A2)
-     - 3.0, 5.4, 9.2
-     - 3.0, 5.4, 9.3
-     - 3.0, 5.4, 9.2
+     - 14.4, 16.2, 18.2
+     - 14.4, 16.2, 18.2
+     - 14.4, 16.2, 18.2
    * - second CTAT (A3)
-     - 6.0, 8.4, 12.3
-     - 6.5, 8.7, 12.7
-     - 5.8, 8.2, 12.1
+     - 14.3, 16.1, 17.9
+     - 14.6, 16.5, 18.2
+     - 13.9, 15.7, 17.6
 
-The CTAT loops lose most of their margin when cold, where the core's pfet copies carry the most
-current and the loop crosses highest. A boost whose describing-function gain stays below 3 dB adds
-under half of the first-stage transconductance, so the compensation must gain margin before a boost
-can help settling.
+The CTAT loops have the least margin when cold, 13.9 dB (5.0 times) at the worst. Against about
+0.9 uS of first stage this bounds a boost's describing-function gain near 4.5 uS, so a 25 mV
+threshold allows about 180 nA. A boost of 600 nA past 25 mV made a limit cycle in the startup
+deck (failure notes).
 
 
 Layout of bandgap_core

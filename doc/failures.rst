@@ -436,3 +436,159 @@ current than the 56 nA tail, so the CTAT Miller capacitors of about 16 pF still 
 millivolts per microsecond. Settling needs either smaller Miller capacitors with a faster second
 stage (the phase crossing near 150 to 220 kHz is the second-stage pole on the core's gate nets)
 or a boost that is switched off once the loops are near balance.
+
+Folding sources on a local diode with a start-up pull-down
+----------------------------------------------------------
+
+Attempt 10 takes up attempt 9 with a gate net that can neither stay high nor be slow. Each
+amplifier's folding sources are 16-unit stacks of W=4 L=20 (W/L 1/80, strongly inverted) on a
+local net, fold_gate. A short diode of two such units, eight times a folding source's W/L, sets
+the net from a 0.6 uA copy of the bias (W=2.4 L=4 on vbn), so the folding sources carry about
+75 nA and the net's 23 pF of gate has a time constant of a few microseconds. After the supply
+ramp the net sits near VDD; a pfet (W=1 L=0.5) pulls it down until a sense device on the same
+gate (W=0.5 L=20, twice a folding source) carries the 150 nA of its threshold (W=1.2 L=8 on
+vbn), and then turns off. The diode's own mismatch is common to both sides. By Pelgrom
+arithmetic A1 gets 0.19 mV (pair 0.12, folding sources 0.09, mirror 0.11) and A2 and A3
+0.31 mV (pair 0.28).
+
+Over 20 samples (``signoff sim signoff/bandgap.toml amp_offset --corner tt --samples 20``, and
+``ss_cold`` and ``ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A1 at -40, 27, 125 C (mV)
+     - A2/A3 at -40, 27, 125 C (mV)
+   * - tt
+     - 0.231, 0.243, 0.204
+     - 0.274, 0.287, 0.291
+   * - ss_cold
+     - 0.233, 0.247, 0.197
+     - 0.272, 0.290, 0.293
+   * - ff_hot
+     - 0.225, 0.234, 0.206
+     - 0.270, 0.280, 0.287
+
+Row offset_a23 is met at every corner; offset_a1 is still missed by up to 24%. The macro now
+starts at tt, 125 C, where attempt 9 latched, but it settles later: the startup bench reads
+188.1 us at tt, -40 C and has not settled when its 220 us record ends at 125 C (VREF 0.6055 V
+against about 0.604 V; ``signoff sim signoff/bandgap.toml startup --corner tt``). At ss_cold
+it has not settled when the record ends at either temperature, and at ff_hot it reads 139.5 and
+170.1 us (``--corner ss_cold``, ``ff_hot``). At 125 C the
+inputs sit at about 0.45 V and the tail node at about 0.28 V. While fold_gate comes down, the
+folding nodes fall to the tail node, so the 4000 um2 pair works in triode and its channel
+capacitance, tens of picofarads, loads fold_a and fold_b. They then rise at about 2 mV/us and
+reach their operating point only about 130 us after the ramp (plain ngspice on a copy of the
+startup deck at tt, 125 C with the amplifier's nodes saved). Moving the sense threshold from
+about 60 to 150 nA did not change the startup bench's figures, and a sense device stacked like
+the folding sources gave 192.7 us at -40 C and no settling at 125 C.
+
+Settling traced to the gate nets and the PTAT loop
+--------------------------------------------------
+
+A copy of the startup deck at tt, -40 C, run in plain ngspice on the signoff run's deck with the
+gate nets, the emitters, the R-nodes and each amplifier's node_b saved, shows three delays. The
+gate nets follow VDD up during the ramp, and each amplifier's 2 uA output sink pulls its net
+(about 38 pF of core gates) down at about 50 mV/us, so the core conducts only at 31.6 us. The
+kick into ve1 then holds VBE ahead of vn, A1 drives gp to 0.445 V against its final 0.526 V,
+and the PTAT loop, which crosses at 5 to 9 kHz, brings it back at 1 to 2 mV/us with 10 to 25 mV
+at A1's input, below the boost's threshold. Meanwhile A2 and A3 slew g1 and g2 at about
+5 mV/us, and r1 follows at about 25 mV/us. Each attempt below changed a copy of the netlists and
+ran the same way with a record of 150 us. VREF's error is read against the settled 0.60191 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change against the merged design
+     - Core conducts (us)
+     - Lowest gp after 35 us (V)
+     - VREF error at 100 and 130 us (mV)
+   * - merged
+     - none (record of 220 us, settles at 162.9 us)
+     - 31.6
+     - 0.445
+     - +59.1, +8.3
+   * - 11
+     - gate nets pulled down by 4 uA each while the start-up sense sees no core current
+     - 23.8
+     - 0.465
+     - +46.1, +6.5
+   * - 12
+     - A1 Miller capacitor wcap 30 instead of 60
+     - 31.0
+     - 0.251
+     - -11.7, -6.1
+   * - 13
+     - 11, with the boost's output four times larger (about 300 nA past 25 mV)
+     - 23.8
+     - 0.434
+     - +24.7, +3.0
+   * - 14
+     - 11, with the boost's output eight times larger (about 600 nA past 25 mV)
+     - 23.9
+     - 0.368
+     - limit cycle
+   * - 15
+     - 11, with the boost's threshold at 0.9 of its tail and twelve output copies
+     - 23.9
+     - 0.425
+     - +46.5, +8.3
+   * - 16
+     - 15, with A1 at wcap 40
+     - 23.8
+     - 0.225
+     - -11.7, +4.6
+   * - 17
+     - 15, with every output sink at 0.5 uA
+     - 24.8
+     - 0.346
+     - +402, +66
+   * - 18
+     - 15, with only A1's output sink at 0.5 uA
+     - 23.9
+     - 0.349
+     - +190, +20.9
+   * - 19
+     - 11, without the kick into ve1
+     - 23.9
+     - 0.488
+     - +18.4, +2.2
+   * - 20
+     - 19, with attempt 15's boost
+     - 23.9
+     - 0.481
+     - +26.9, +6.1
+   * - 21
+     - 19, with A1 at wcap 30
+     - 23.9
+     - 0.344
+     - +14.2, +1.0 (rings with a period of about 40 us)
+   * - 22
+     - 21, with attempt 15's boost
+     - 23.8
+     - 0.150
+     - +30.8, +9.9
+
+In attempt 14 g1 and g2 swing 64 mV peak to peak with a period of 3.3 us, and VREF 158 mV. This
+is the limit cycle that the design review foresaw for a boost above the gain margin: 600 nA past
+25 mV bounds the describing-function gain at about 15 uS, against about 0.9 uS of first stage and
+a CTAT gain margin of 4.4 times.
+Attempt 13 (about 7.7 uS by the same bound) did not oscillate at tt, -40 C, but it breaks the
+budget's rule and was not taken. A larger boost settles the CTAT loops by about 45 us but leaves
+the PTAT tail, whose input error stays below any threshold the rule allows. A smaller A1 Miller
+capacitor speeds the PTAT loop but lets gp wind far below its operating point: A1's node_b
+overshoots and turns the output pfet off, and gp then falls at the sink's rate. Weaker output
+sinks make that windup worse.
+
+Attempt 19 came closest, but without the kick into ve1 the macro latched after the EN pulse, with
+VREF at 0.146 V at tt, -40 C and 0.097 V at ff, -40 C (``signoff sim signoff/bandgap.toml enable
+--corner tt``, ``ff_hot``). With both kicks (attempt 11 in bandgap_bias) the startup bench read
+159.8 and 200.6 us at tt, -40 and 125 C, against 162.9 and 201.3 us without the gate-net kick
+(``signoff sim signoff/bandgap.toml startup --corner tt``), and the enable bench 113.3 us at tt,
+-40 C against 109.8 us (``enable --corner tt``, and the same deck in plain ngspice with the
+merged bias cell). The gate-net kick was therefore not taken in. Rows settle and settle_enable
+need a PTAT loop that neither winds up nor crawls: a crossover inside the budget's 30 to 80 kHz
+with an output stage that cannot cut off during the slew, and the CTAT amplifiers' slewing is
+only the second term.

@@ -37,7 +37,7 @@ GROUPS = [
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
               "about 56 nA, twice the old tail")),
     ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "W/L 1/80, strongly inverted, 0.08 mV at the input")
+                              "W/L 1/80, strongly inverted, 0.09 mV at the input")
      + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
      + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
              "short diode at eight times the current, shared by both sides")
