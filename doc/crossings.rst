@@ -3,9 +3,16 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
 outside CI, by ``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner CORNER``).
-``benches/crossings.toml`` adds five corners to the locked three. Every figure below is from the
-schematic, on the design of this commit, with the function bench reading VREF from 140 to 150 us
-after the supply ramp (it now reads from 290 to 300 us).
+``benches/crossings.toml`` adds five corners to the locked three. The table below comes from the
+run started on commit 97b02e3, with the degenerated core drawn and extracted (its leakage replica
+then of 156 devices), the doubled amplifier first stage with its slew boost, and the function bench
+reading VREF from 290 to 300 us; the trim bench's code took the next commits' fixes while it ran. The folding
+sources on a local diode came into the amplifier after this run; of the crossing benches only the
+amp bench at ss_cold_low_rc was run again with them (last paragraph). At ss_cold the trim_low and
+trim_high benches of that run ended on false solutions of a sweep segment that reached 100 C
+(failure notes); their figures here are from ``signoff sim signoff/bandgap.toml trim_low --corner
+ss_cold`` (and trim_high) after the fix, on the same amplifier. The run stopped before trim_low and
+trim_high at ff_hot_high_rc.
 
 .. list-table::
    :header-rows: 1
@@ -65,50 +72,53 @@ Results
      - pfet pair share
      - VREF, codes 0 / 63
    * - ss_cold
-     - 0.5968 V
-     - 166.3 / 141.5 us
-     - 60.5 deg (PTAT, 125 C)
-     - 0.42%
-     - 0.5265 / 0.6810 V
+     - 0.6026 V
+     - 203.4 us / not settled in the record
+     - 59.3 deg (second CTAT, -40 C)
+     - 0.17%
+     - 0.5253 / 0.6836 V
    * - ff_hot_low_supply
-     - 0.5989 V
-     - 105.5 / 99.7 us
-     - 53.6 deg (PTAT, -40 C)
-     - 0.14%
-     - 0.5222 / 0.6761 V
+     - 0.6018 V
+     - 124.3 / 154.7 us
+     - 52.7 deg (second CTAT, -40 C)
+     - 0.005%
+     - 0.5242 / 0.6822 V
    * - ss_cold_low_rc
-     - 0.5992 V
-     - 107.0 / 94.9 us
-     - 56.6 deg (PTAT, -40 C)
-     - 0.60%
-     - 0.5237 / 0.6779 V
-   * - ss_hot_low_rc
-     - 0.6001 V
-     - 107.0 / 94.9 us
-     - 56.6 deg (PTAT, -40 C)
-     - 0.60%
-     - 0.5237 / 0.6779 V
-   * - ff_cold_high_rc
-     - 0.6014 V
-     - 133.3 / 159.7 us
-     - 54.3 deg (first CTAT, -40 C)
-     - 0.12%
-     - 0.5249 / 0.6792 V
-   * - ff_hot_high_rc
      - 0.6019 V
-     - 133.3 / 159.7 us
-     - 54.3 deg (first CTAT, -40 C)
-     - 0.12%
-     - 0.5249 / 0.6792 V
+     - 121.4 / 149.3 us
+     - 50.0 deg (second CTAT, -40 C)
+     - 0.25%
+     - 0.5250 / 0.6831 V
+   * - ss_hot_low_rc
+     - 0.6022 V
+     - 121.4 / 149.3 us
+     - 50.0 deg (second CTAT, -40 C)
+     - 0.25%
+     - 0.5250 / 0.6831 V
+   * - ff_cold_high_rc
+     - 0.6018 V
+     - 176.0 us / not settled in the record
+     - 64.4 deg (second CTAT, -40 C)
+     - 0.05%
+     - 0.5246 / 0.6827 V
+   * - ff_hot_high_rc
+     - 0.6025 V
+     - 176.0 us / not settled in the record
+     - 64.4 deg (second CTAT, -40 C)
+     - 0.05%
+     - not run
 
-Every block works at every crossing: the macro starts, VREF at codes 32 lies within row function,
-every loop keeps at least 53.6 degrees, the amplifier keeps at least 128 dB of gain and at most
-3.8 uA, and the trim cell reaches both ends of its codes. Two rows are missed.
+Every block works at every crossing that was run: the macro starts, VREF at codes 32 lies within
+row function, every loop keeps at least 50.0 degrees, and the trim cell reaches both ends of its
+codes. The amplifier rows carry their own temperatures, so the cold and hot variants of one
+process and passive pair give the same figures there.
 
 - Row settle misses at every crossing, as at the locked corners, for the cause listed in the
-  pending list.
-- The pfet start-up pair held 0.60% of the input gm at ss with low resistors and capacitors,
-  -40 C, against 0.5% (0.42% at ss_cold). With the doubled first stage and the folding sources
-  on their local diode it holds 0.25% there (``signoff sim benches/crossings.toml amp --corner
-  ss_cold_low_rc``, schematic), met. The other columns of the table were not rerun with this
-  amplifier.
+  pending list. At ss_cold and at ff with high resistors and capacitors, VREF at 125 C had not
+  settled within the 220 us record, so the row reads no value there.
+- The second CTAT loop keeps 50.0 degrees at ss with low resistors and capacitors, -40 C, at the
+  row's limit.
+- The pfet start-up pair holds 0.25% of the input gm at ss with low resistors and capacitors,
+  -40 C, against 0.5%. With the folding sources on their local diode it holds 0.25% there too
+  (``signoff sim benches/crossings.toml amp --corner ss_cold_low_rc``, schematic), met; it held
+  0.60% with the first-cut amplifier.

@@ -64,7 +64,7 @@ C {lab_pin.sym} 980 -500 0 0 {name=l106 lab=su}
 C {lab_pin.sym} 1020 -530 0 1 {name=l107 lab=vbp}
 C {lab_pin.sym} 1020 -500 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1020 -470 0 1 {name=l109 lab=VSS}
-T {pulls vbp down with su, because the amplifier sources load vbp with about 18 pF} 1040 -450 0 0 0.2 0.2 {}
+T {pulls vbp down with su, because the tail and steering sources of the three amplifiers load vbp} 1040 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=MSU3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l28 lab=su}
 C {lab_pin.sym} 620 -530 0 1 {name=l29 lab=VDD}
