@@ -7,10 +7,12 @@ I2 = Vbe2/R2, whose difference loses the T ln T term of Vbe. A scaled copy of IP
 linear term, and n (I1 - I2 + m IP) flows into a resistor string whose tap is VREF. One production
 trim at 27 C sets a 6-bit slope code on R2 and a 6-bit magnitude code on the string.
 
-The macro is built as first-cut transistors and runs at every corner. Several rows of the
-specification are not met yet; each stands in `signoff/pending` with its best figure and reason.
-Only bandgap_core is drawn (`layout/bandgap_core.tcl`, picture `doc/bandgap_core.png`), and the
-benches now simulate its extraction. The results table below still comes from the schematic.
+The macro runs on transistors at every corner. Only bandgap_core is drawn
+(`layout/bandgap_core.tcl`, picture `doc/bandgap_core.png`): its pnp array is an 8 x 8 common
+centroid, and every copy group is a row of degenerated units with dummies at both ends. It passes
+Magic DRC and netgen LVS, and every bench of the macro simulates its extraction with the other
+cells as schematics. Several rows of the specification are not met yet; each stands in
+`signoff/pending` with its best figure and reason.
 
 ## Block diagram
 
@@ -44,55 +46,47 @@ benches now simulate its extraction. The results table below still comes from th
 
 ## Results
 
-Every figure comes from the schematic, in the `signoff run signoff/bandgap.toml` of `.ci/run` on a
-clean clone of an earlier commit, before bandgap_core was drawn. The rows now simulate the core's
-extracted layout, and this table waits for the next clean run. The figures are the worst over the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R
-and C), and over the mismatch samples that each row asks for (10 for the trim rows, 20 for the
-amplifier offset).
+The figures below name their run. "CI, stopped" is the `signoff run signoff/bandgap.toml` of
+`.ci/run` on a clean clone of commit 57ca294, stopped after the trim bench had finished at tt and
+ss_cold (10 samples each), so that the rows it showed met could leave the pending list; the
+clean run that followed had not finished when this table was written. Other figures come from
+`signoff sim signoff/bandgap.toml BENCH --corner C` runs of the same design, or of the amplifier
+just before its folding sources moved to a local diode where the table says so. Every run
+simulates the extracted bandgap_core with the other cells as schematics.
 
-| Row | Limit | Figure | Where | State |
-|---|---|---|---|---|
-| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.5999 V | tt | met |
-| function, VREF at codes 32 | 0.570 to 0.630 V | 0.5989 to 0.6033 V | all corners | met |
-| drift, after trim, box | at most 35 ppm/C | 114.3 ppm/C (medians 26.7, 37.6, 22.9) | ss_cold sample 1 | pending |
-| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 118.9 ppm/C | ss_cold sample 1 | pending |
-| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 109.6 ppm/C | ss_cold sample 1 | pending |
-| drift_stretch | at most 15 ppm/C | 114.3 ppm/C | ss_cold sample 1 | stretch |
-| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | all samples | met |
-| spread_untrimmed, sigma over mean | printed | 2.94 to 3.18% by corner | all corners | stretch |
-| drift_untrimmed | printed | 201.8 ppm/C | ff_hot | stretch |
-| line, 1.62 to 1.98 V | at most 2 mV | 0.049 mV | ss_cold | met |
-| psrr at 1 kHz, 10 pF | at least 45 dB | 39.8 dB | ss_cold | pending |
-| idd | at most 70 uA | 34.8 uA | tt | met |
-| settle, after a 10 us ramp | at most 50 us | 166.3 us | ss_cold, -40 C | pending |
-| settle_enable, after EN | at most 50 us | 76.5 us | ss_cold, -40 C | pending |
-| pm_ptat | at least 50 deg | 54.0 deg | ff_hot, -40 C | met |
-| pm_ctat1 | at least 50 deg | 68.8 deg | ff_hot, -40 C | met |
-| pm_ctat2 | at least 50 deg | 64.8 deg | ff_hot, -40 C | met |
-| offset_a1, sigma of 20 | at most 0.2 mV | 1.31 mV (0.79 at best) | ss_cold, 27 C | pending |
-| offset_a23, sigma of 20 | at most 0.35 mV | 1.18 mV (0.84 at best) | ss_cold, 27 C | pending |
-| amp_pfet_share | at most 0.5% | 0.42% | ss_cold, -40 C | met |
-| amp_gain, amp_gain_a1 | at least 76 dB | 128.7 dB | ss_cold | met |
-| amp_idd, one amplifier | at most 7 uA | 2.6 uA | tt | met |
-| noise, 10 Hz to 100 kHz | printed | 791 uV rms | tt | stretch |
-| noise_1k | printed | 4.55 uV/rtHz | ss_cold | stretch |
-| model_agreement | at most 1 mV | no model yet | | pending |
+| Row | Limit | Figure | Where | Run | State |
+|---|---|---|---|---|---|
+| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.6020 V | tt | CI, clean run (its function bench) | met |
+| function, VREF at codes 32 | 0.570 to 0.630 V | 0.6023 to 0.6032 V | all corners | signoff sim | met |
+| drift, after trim, box | at most 35 ppm/C | 31.2 ppm/C | ss_cold sample 2 | CI, stopped | met at tt and ss_cold |
+| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 37.4 ppm/C | ss_cold sample 2 | CI, stopped | pending |
+| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 28.1 ppm/C | ss_cold sample 7 | CI, stopped | met at tt and ss_cold |
+| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | tt and ss_cold | CI, stopped | met |
+| spread_untrimmed, sigma over mean | printed | 0.42% | tt and ss_cold | CI, stopped | stretch |
+| psrr at 1 kHz, 10 pF | at least 45 dB | 54.7 dB | ss_cold | signoff sim | met |
+| idd | at most 70 uA | 47.5 uA | ff_hot | signoff sim | met |
+| settle, after a 10 us ramp | at most 50 us | 188.1 us, or not settled in 220 us | tt, ss_cold | signoff sim | pending |
+| settle_enable, after EN | at most 50 us | 158.5 us | ss_cold, -40 C | signoff sim | pending |
+| pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 51.2 deg | ff_hot, -40 C | signoff sim | met |
+| offset_a1, sigma of 20 | at most 0.2 mV | 0.247 mV (0.197 at best) | ss_cold, 27 C | signoff sim | pending |
+| offset_a23, sigma of 20 | at most 0.35 mV | 0.293 mV | all corners | signoff sim | met |
+| amp_pfet_share | at most 0.5% | 0.25% | ss, low R and C, -40 C | signoff sim, crossings | met |
+| headroom, gate nets at codes 0 and 63 | at least 0.25 V | 0.301 V (g1) | ss_cold, -40 C | signoff sim, before the folding-source change | met |
+| headroom, r2_drive at code 0 | at most 0.91 V | 0.848 V | ss_cold, -40 C | signoff sim, before the folding-source change | met |
+| core_dvbe, core alone | 71.1 to 74.1 mV | 72.56 to 72.66 mV | all corners | `signoff run signoff/bandgap_core.toml` | met |
+| model_agreement | at most 1 mV | no model yet | | | pending |
 
-Rows drift_insert_low and drift_insert_high and the amplifier rows belong to the project's own
-configuration. The trimmed drift is set by the amplifiers' offset, about 1 mV sigma against the 0.2
-and 0.35 mV of the budget, which the trim procedure reads as an I2 error, and by the bare weakly
-inverted copy groups. The core alone with ideal amplifiers leaves 6.0 to 23.5 ppm/C after the best
-straight line over 10 samples at tt (row core_bow, median 10.2). The full list of what is open is
-`signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
+The clean CI run covers every row at every corner, and its own figures replace these once it has
+finished; ff_hot's trim rows and the line, noise, core and amplifier rows were not part of the
+stopped run. Trim runs of two samples at ff_hot before the last amplifier change gave 1.1 and
+2.6 ppm/C. Row drift_insert_low misses by 2.4 ppm/C on one sample. The full list of what is open
+is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
-`.ci/run` on a clean clone with an empty HOME ended SIGNOFF OPEN in 16 min 56 s of wall time and
-1.78 CPU-hours of user and system time (`/usr/bin/time -v`), on 8 cores that other simulations
-shared at the time. The same run on 4 cores took 25 min 48 s and 1.70 CPU-hours, so a 2-core
-machine stays well inside CI's limit. The temperature sweeps run as chains of short decks, each
-started from the last solution, because under ngbehavior=hsa every point of a `dc temp` sweep
-starts cold and fell back to gmin stepping (see the failure notes).
+The stopped CI run spent 28 min 26 s of wall time on 8 cores before the trim bench had finished
+at ff_hot, so the whole run is well over the 30-minute aim and its CPU time over 2 hours. The trim
+bench costs about 5 min of CPU time per sample with the degenerated core, even after the sweeps
+set nodesets only on the nonlinear nets (see the failure notes). The run time is listed as open.
 
 ## Building and checking
 
