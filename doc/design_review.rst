@@ -125,9 +125,9 @@ the only drawn cell.
        from the reported temperature (model/trim.py), and the trim bench runs the insertion at
        26.5 C and 27.5 C while the procedure is told 27 C.
      - rows drift_insert_low and drift_insert_high of the project's configuration, ``trim`` bench,
-       10 samples at every corner. State: worst 37.4 and 28.1 ppm/C at ss_cold against 35 (CI run
-       of commit 57ca294, stopped after tt and ss_cold, extracted core); drift_insert_high is met
-       there and drift_insert_low misses on ss_cold sample 2, whose drift at 27 C is 31.2 ppm/C.
+       10 samples at every corner. State: worst 37.4 and 28.7 ppm/C against 35 (trim bench of the
+       CI run of commit aca0bf7, extracted core); drift_insert_high is met and drift_insert_low
+       misses on ss_cold sample 2, whose drift with the insertion at 27 C is 31.2 ppm/C.
    * - DR10
      - serious
      - The buffered enable in bandgap_bias was a net named en, which SPICE folds into the EN pin,
@@ -212,16 +212,16 @@ the only drawn cell.
      - Untrimmed sigma of 2.9 to 3.2% leaves about one part in twenty outside the magnitude range.
      - sigma at most 1.25%, or wider ranges.
      - row spread_untrimmed and the trim bench's chosen codes. State: 0.42% at tt and at ss_cold
-       over 10 samples each (CI run of commit 57ca294, stopped after those corners, extracted core),
+       and 0.43% at ff_hot over 10 samples each (CI run of commit aca0bf7, extracted core),
        against 1.25%, met; the chosen slope codes lie from 30 to 37 and the magnitude codes from 27 to
        29.
    * - DR18
      - serious
      - The drift budget did not close on paper.
      - Budget rewritten with copy-group and insertion lines, closing near 34 ppm/C.
-     - row drift over 10 samples at every corner. State: 31.2 ppm/C worst at tt and ss_cold (CI run
-       of commit 57ca294, stopped after those corners, extracted core), met there; ff_hot was not
-       part of that run.
+     - row drift over 10 samples at every corner. State: 31.2 ppm/C worst (ss_cold sample 2),
+       medians 9.7, 17.7 and 8.0 ppm/C at tt, ss_cold and ff_hot, met (trim bench of the CI run of
+       commit aca0bf7, extracted core).
    * - DR19
      - serious
      - Every dc point of the temperature sweeps fell back to gmin stepping, about 6 s a point.

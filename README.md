@@ -46,23 +46,22 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 
 ## Results
 
-The figures below name their run. "CI, stopped" is the `signoff run signoff/bandgap.toml` of
-`.ci/run` on a clean clone of commit 57ca294, stopped after the trim bench had finished at tt and
-ss_cold (10 samples each), so that the rows it showed met could leave the pending list; the
-clean run that followed had not finished when this table was written. Other figures come from
-`signoff sim signoff/bandgap.toml BENCH --corner C` runs of the same design, or of the amplifier
-just before its folding sources moved to a local diode where the table says so. Every run
-simulates the extracted bandgap_core with the other cells as schematics.
+The figures below name their run. "CI" is the `signoff run signoff/bandgap.toml` of `.ci/run` on
+a clean clone of commit aca0bf7, whose trim bench had finished all 30 samples when this table was
+written; the rest of that run was still going. Other figures come from `signoff sim
+signoff/bandgap.toml BENCH --corner C` runs of the same design, or of the amplifier just before its
+folding sources moved to a local diode where the table says so. Every run simulates the extracted
+bandgap_core with the other cells as schematics.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.6020 V | tt | CI, clean run (its function bench) | met |
 | function, VREF at codes 32 | 0.570 to 0.630 V | 0.6023 to 0.6032 V | all corners | signoff sim | met |
-| drift, after trim, box | at most 35 ppm/C | 31.2 ppm/C | ss_cold sample 2 | CI, stopped | met at tt and ss_cold |
-| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 37.4 ppm/C | ss_cold sample 2 | CI, stopped | pending |
-| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 28.1 ppm/C | ss_cold sample 7 | CI, stopped | met at tt and ss_cold |
-| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | tt and ss_cold | CI, stopped | met |
-| spread_untrimmed, sigma over mean | printed | 0.42% | tt and ss_cold | CI, stopped | stretch |
+| drift, after trim, box | at most 35 ppm/C | 31.2 ppm/C (medians 9.7, 17.7, 8.0) | ss_cold sample 2 | CI | met |
+| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 37.4 ppm/C (medians 15.4, 19.8, 7.1) | ss_cold sample 2 | CI | pending |
+| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 28.7 ppm/C (medians 6.7, 12.8, 8.6) | ff_hot sample 7 | CI | met |
+| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | all samples | CI | met |
+| spread_untrimmed, sigma over mean | printed | 0.42 to 0.43% | all corners | CI | stretch |
 | psrr at 1 kHz, 10 pF | at least 45 dB | 54.7 dB | ss_cold | signoff sim | met |
 | idd | at most 70 uA | 47.5 uA | ff_hot | signoff sim | met |
 | settle, after a 10 us ramp | at most 50 us | 188.1 us, or not settled in 220 us | tt, ss_cold | signoff sim | pending |
@@ -76,17 +75,18 @@ simulates the extracted bandgap_core with the other cells as schematics.
 | core_dvbe, core alone | 71.1 to 74.1 mV | 72.56 to 72.66 mV | all corners | `signoff run signoff/bandgap_core.toml` | met |
 | model_agreement | at most 1 mV | no model yet | | | pending |
 
-The clean CI run covers every row at every corner, and its own figures replace these once it has
-finished; ff_hot's trim rows and the line, noise, core and amplifier rows were not part of the
-stopped run. Trim runs of two samples at ff_hot before the last amplifier change gave 1.1 and
-2.6 ppm/C. Row drift_insert_low misses by 2.4 ppm/C on one sample. The full list of what is open
-is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
-`doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
+Medians are given for tt, ss_cold and ff_hot in that order. The drift rows are met at every
+corner over 10 samples each; row drift_insert_low misses by 2.4 ppm/C on one sample at ss_cold.
+The full list of what is open is `signoff/pending`; `doc/design_review.rst` and
+`doc/failures.rst` give the reasons, and `doc/crossings.rst` the runs at the crossings of the
+supply, temperature and process ranges.
 
-The stopped CI run spent 28 min 26 s of wall time on 8 cores before the trim bench had finished
-at ff_hot, so the whole run is well over the 30-minute aim and its CPU time over 2 hours. The trim
-bench costs about 5 min of CPU time per sample with the degenerated core, even after the sweeps
-set nodesets only on the nonlinear nets (see the failure notes). The run time is listed as open.
+An earlier clean CI run, of commit 57ca294, was stopped after 28 min 26 s of wall time on 8 cores,
+before its trim bench had finished at ff_hot, so that rows it showed met could leave the pending
+list. The whole run is therefore well over the 30-minute aim, and its CPU time over 2 hours. The
+trim bench costs about 5 min of CPU time per sample with the degenerated core, even after the
+sweeps set nodesets only on the nonlinear nets (see the failure notes). The run time is listed as
+open.
 
 ## Building and checking
 
