@@ -630,3 +630,12 @@ merged bias cell). The gate-net kick was therefore not taken in. Rows settle and
 need a PTAT loop that neither winds up nor crawls: a crossover inside the budget's 30 to 80 kHz
 with an output stage that cannot cut off during the slew, and the CTAT amplifiers' slewing is
 only the second term.
+
+Row line read before the start-up settled
+-----------------------------------------
+
+With the folding sources on their local diode, the line bench gave 6.0 mV at ss_cold against
+2 mV (1.39 mV at tt, 0.08 mV at ff_hot; line bench of the CI run of commit aca0bf7). The bench
+reads VREF at 1.62 V from 190 to 200 us after the supply ramp, and at ss_cold, -40 C VREF was still
+0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The cause is the slow
+start-up of row settle; the row is listed as unmet until the start-up is mended.
