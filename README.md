@@ -86,12 +86,14 @@ The full list of what is open is `signoff/pending`; `doc/design_review.rst` and
 `doc/failures.rst` give the reasons, and `doc/crossings.rst` the runs at the crossings of the
 supply, temperature and process ranges.
 
-An earlier clean CI run, of commit 57ca294, was stopped after 28 min 26 s of wall time on 8 cores,
-before its trim bench had finished at ff_hot, so that rows it showed met could leave the pending
-list. The whole run is therefore well over the 30-minute aim, and its CPU time over 2 hours. The
-trim bench costs about 5 min of CPU time per sample with the degenerated core, even after the
-sweeps set nodesets only on the nonlinear nets (see the failure notes). The run time is listed as
-open.
+The clean CI run of commit aca0bf7, with an empty HOME, took 45 min 42 s of wall time and 5.68
+CPU-hours of user and system time (`/usr/bin/time -v`, 8 cores), against the aim of 30 minutes and
+2 CPU-hours, and ended SIGNOFF FAIL: row line was not yet on the pending list, and the planted
+fault short_r1 no longer applied to the degenerated core's schematic. Both are mended in later
+commits (row line is listed, and the fault now skips a unit of the output string, since the core's
+schematic no longer reaches the benches), with no clean run of their own yet. The trim bench costs
+about 5 min of CPU time per sample with the degenerated core, even after the sweeps set nodesets
+only on the nonlinear nets (see the failure notes); the run time is listed as open.
 
 ## Building and checking
 
