@@ -38,14 +38,6 @@ def commands(group, table, probes, state):
     return [f"dc temp {group[0]} {group[-1]} {step}", f"wrdata {table} {probes}", f"write {state}"]
 
 
-def run(path, title, start, simulate, probes, depth, prefix=()):
-    """The sweep into path.txt as a chain of decks, the first started from the 27 C state start.
-
-    simulate(name, title, commands, state) runs one deck in the folder of path.
-    """
-    run_many([(path, list(prefix))], title, start, simulate, probes, depth)
-
-
 def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
     """Several sweeps, each a path and the alter lines that set its codes, through one chain of decks.
 
