@@ -35,6 +35,7 @@ cservo2 lowpass2 0 1e3
 eservo2 drive2 cm target lowpass2 1
 vac2 inp2 drive2 dc 0 ac 0
 
+.options klu
 .control
 set num_threads=1
 

@@ -35,6 +35,8 @@ cservo2 lowpass2 0 1e3
 eservo2 drive2 cm target lowpass2 1
 vac2 inp2 drive2 dc 0 ac 0
 
+* sparse solver: under klu 2 of 20 operating points at tt, -40 C settled on the servo's rail
+
 .control
 set num_threads=1
 op

@@ -1,8 +1,8 @@
-output change for a supply stepped from 1.62 V to 1.98 V
+output change over the supply range from 1.62 V to 1.98 V
 .include ../spice/bandgap.spice
 
 * the row sweeps the whole supply range at each corner, so {vdd} is not used
-vdd vdd 0 pwl(0 0 10u 1.62 200u 1.62 210u 1.98)
+vdd vdd 0 1.62
 * enable tied high by logic on the same supply
 ren vdd en 20k
 * codes at 32 from logic through its output resistance
@@ -19,13 +19,17 @@ rmag2 0 mag2 10k
 rmag1 0 mag1 10k
 rmag0 0 mag0 10k
 xbg vdd 0 en slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 mag0 vref vbe bandgap
-cload vref 0 10p
 
+.options klu
 .control
-tran 0.2u 400u
-meas tran vlow avg v(vref) from=190u to=200u
-meas tran vhigh avg v(vref) from=390u to=400u
-let line_mv = 1000 * abs(vhigh - vlow)
+dc vdd 1.62 1.98 0.18
+meas dc vmax max v(vref)
+meas dc vmin min v(vref)
+* a solution with the core off would read as a flat line
+if vmin < 0.5
+  echo "Error: VREF $&vmin V at its lowest, so the core is off"
+end
+let line_mv = 1000 * (vmax - vmin)
 print line_mv
 .endc
 .end

@@ -20,6 +20,7 @@ rmag0 0 mag0 10k
 xbg vdd 0 en slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 mag0 vref vbe bandgap
 cload vref 0 10p
 
+.options klu
 .control
 op
 let vref_op = v(vref)

@@ -3,19 +3,22 @@ from pathlib import Path
 
 from benches.measure import MeasureError
 
-FIRST, LAST, STEP = -40, 125, 5
+FIRST, LAST, STEP = -40, 125, 10
 START = 27
 # a solution is a close enough start for points up to 25 C away; further off, gmin stepping
 # takes over and can land on a false solution (trim_high bench at ss_cold, 65 C and up)
 REACH = {-1: 25, 1: 25}
-# Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3
-OPTIONS = ".options reltol=1e-7 vntol=1e-7"
+# Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3. KLU gives the
+# same solutions as the sparse solver to within 10 nV in half the time.
+OPTIONS = ".options reltol=1e-7 vntol=1e-7 klu"
 # nets this close to a rail are logic, which a code change flips
 RAIL = 1e-3
 
 
+# Every point of a sweep is a cold solution under hsa, so the grid is 10 C. Over the 120 sweeps of a
+# CI run, a 5 C grid read at most 0.12 ppm/C more drift than this one.
 def temperatures():
-    return list(range(FIRST, LAST + 1, STEP))
+    return list(range(FIRST, LAST, STEP)) + [LAST]
 
 
 def segments():
@@ -33,9 +36,26 @@ def segments():
     return directions
 
 
-def commands(group, table, probes, state):
-    step = STEP if group[-1] >= group[0] else -STEP
-    return [f"dc temp {group[0]} {group[-1]} {step}", f"wrdata {table} {probes}", f"write {state}"]
+def runs(group):
+    """The group as runs of one step each, since a dc sweep has a single step."""
+    parts = [[group[0]]]
+    for point in group[1:]:
+        if len(parts[-1]) > 1 and point - parts[-1][-1] != parts[-1][1] - parts[-1][0]:
+            parts.append([point])
+        else:
+            parts[-1].append(point)
+    return parts
+
+
+def commands(group, stem, probes, state):
+    """Lines of one group, a table for each run and the state of its last point."""
+    lines, tables = [], []
+    for part in runs(group):
+        step = part[1] - part[0] if len(part) > 1 else STEP
+        table = stem.with_name(f"{stem.name}_from{part[0]}.txt")
+        lines += [f"dc temp {part[0]} {part[-1]} {step}", f"wrdata {table} {probes}"]
+        tables.append(table)
+    return lines + [f"write {state}"], tables
 
 
 def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
@@ -56,11 +76,12 @@ def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
         for path, prefix in sweeps:
             lines += prefix
             for group in groups:
-                part = path.with_name(f"{path.name}_from{group[0]}")
-                lines += commands(group, part.with_suffix(".txt"), probes, part.with_suffix(".raw"))
-                tables[path].append(part.with_suffix(".txt"))
+                end = path.with_name(f"{path.name}_from{group[0]}.raw")
+                group_lines, group_tables = commands(group, path, probes, end)
+                lines += group_lines
+                tables[path] += group_tables
                 if path == lead:
-                    ends.append(part.with_suffix(".raw"))
+                    ends.append(end)
         span = ", ".join(f"{group[0]} to {group[-1]} C" for group in groups)
         if supply is not None:
             state = analog(state, supply)

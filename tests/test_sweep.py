@@ -17,13 +17,13 @@ CASES = ROOT / "tests" / "cases"
 def test_segments_cover_the_sweep_once():
     points = [t for groups in sweep.segments() for group in groups for t in group]
     assert sorted(points + [27]) == sorted(sweep.temperatures() + [27])
-    assert len(points) == len(set(points)) == 34
+    assert len(points) == len(set(points)) == 18
 
 
 def test_segments_start_at_27_and_stay_within_reach():
     down, up = sweep.segments()
-    assert down[0] == [25, 20, 15, 10, 5]
-    assert up[0] == [30, 35, 40, 45, 50]
+    assert down[0] == [20, 10]
+    assert up[0] == [30, 40, 50]
     assert down[-1][-1] == -40
     for sign, groups in ((-1, down), (1, up)):
         seed = sweep.START
@@ -32,10 +32,22 @@ def test_segments_start_at_27_and_stay_within_reach():
             seed = group[-1]
 
 
+def test_grid_ends_on_both_limits():
+    assert sweep.temperatures()[:2] == [-40, -30]
+    assert sweep.temperatures()[-3:] == [110, 120, 125]
+
+
 def test_commands_step_follows_the_group():
-    assert sweep.commands([25, 20, 15], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 25 15 -5"
-    assert sweep.commands([30, 35], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 30 35 5"
-    assert sweep.commands([125], "a.txt", "v(vref)", "a.raw")[0] == "dc temp 125 125 5"
+    assert sweep.commands([20, 10, 0], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp 20 0 -10"
+    assert sweep.commands([30, 40], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp 30 40 10"
+    assert sweep.commands([-40], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp -40 -40 10"
+
+
+def test_commands_split_a_group_where_its_step_changes():
+    lines, tables = sweep.commands([110, 120, 125], Path("sweep"), "v(vref)", "sweep_from110.raw")
+    assert lines == ["dc temp 110 120 10", "wrdata sweep_from110.txt v(vref)",
+                     "dc temp 125 125 10", "wrdata sweep_from125.txt v(vref)", "write sweep_from110.raw"]
+    assert tables == [Path("sweep_from110.txt"), Path("sweep_from125.txt")]
 
 
 # read_state
@@ -145,10 +157,10 @@ def test_run_many_starts_each_deck_from_the_first_sweep_without_its_logic(tmp_pa
     sweeps = [(tmp_path / "trimmed", []), (tmp_path / "untrimmed", [])]
     sweep.run_many(sweeps, "test", {"vref": 0.6, "slope5": 1.8}, fake_simulate(decks), "v(vref)", 2, 1.8)
     starts = {name: state for name, _, state in decks}
-    assert starts["trimmed_from25"] == {"vref": 0.6}
-    # the deck of 0 to -20 C starts where the trimmed sweep ended, at 5 C
-    assert starts["trimmed_from0"]["vref"] == pytest.approx(0.605)
-    assert starts["trimmed_from-25"]["vref"] == pytest.approx(0.58)
+    assert starts["trimmed_from20"] == {"vref": 0.6}
+    # the deck of 0 to -10 C starts where the trimmed sweep ended, at 10 C
+    assert starts["trimmed_from0"]["vref"] == pytest.approx(0.61)
+    assert starts["trimmed_from-20"]["vref"] == pytest.approx(0.59)
 
 
 def test_run_many_fails_on_a_missing_segment(tmp_path):
