@@ -137,7 +137,7 @@ class Core:
         return [float(column[0]) for column in columns]
 
     def merged(self, point, sweep):
-        """the 5 C sweep with the 27 C point merged in"""
+        """the sweep with the 27 C point merged in"""
         both = [np.concatenate([a, b]) for a, b in zip(self.read(sweep, SWEEP_POINTS), self.read(point, 1))]
         order = np.argsort(both[0])
         return [column[order] for column in both]

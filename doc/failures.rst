@@ -637,5 +637,36 @@ Row line read before the start-up settled
 With the folding sources on their local diode, the line bench gave 6.0 mV at ss_cold against
 2 mV (1.39 mV at tt, 0.08 mV at ff_hot; line bench of the CI run of commit aca0bf7). The bench
 reads VREF at 1.62 V from 190 to 200 us after the supply ramp, and at ss_cold, -40 C VREF was still
-0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The cause is the slow
-start-up of row settle; the row is listed as unmet until the start-up is mended.
+0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The row is a static
+figure, and the slow start-up is already judged by row settle, so the bench now sweeps the supply
+at dc (1.62, 1.80 and 1.98 V) and fails when VREF is below 0.5 V anywhere on the sweep. It reads
+0.47 mV at tt and 0.26 mV at ss_cold and ff_hot (``signoff sim signoff/bandgap.toml line --corner
+C``). A 20 mV step was tried first, but every point of a supply sweep starts cold under hsa and
+took about 11 s of gmin stepping, so the sweep has three points.
+
+CI over its time after the sweep repairs
+----------------------------------------
+
+The clean CI run of commit aca0bf7 took 5.68 CPU-hours, 3.75 of them in the trim bench (about 7.5
+min per sample under the load of eight parallel runs). Every point of a temperature sweep under
+hsa is a cold operating point from the nodesets, 17 to 23 Newton iterations at about 30 ms each,
+against about 7 ms per iteration in a transient of the same netlist: in the nodeset phase ngspice
+clears the row of each of the 111 nodeset nodes against every node of the matrix on every
+iteration. The nodesets cannot be thinned further, since each of four smaller sets (57 to 87 nets)
+sent some points back to gmin stepping. These changes were made and measured with ``signoff sim
+signoff/bandgap.toml BENCH --corner tt``:
+
+#. KLU in place of the sparse solver halves the cost of an iteration's solve. The trim bench fell
+   from 339 s to 170 s of user time per sample, with the same figures to 0.0001 ppm/C, the loops
+   bench from 173 s per run (the CI run, under load) to 80 s, and the transient benches by a third, with the same
+   waveforms. The amplifier offset bench stays on the sparse solver, because under KLU 2 of its 20
+   operating points at tt, -40 C settled on the servo's rail (599.8 mV), and the noise bench
+   keeps it (Noise analysis aborted, above).
+#. The sweeps step 10 C and end at 125 C (18 points instead of 34). Over the 120 sweeps of the CI
+   run of aca0bf7, the 10 C grid read at most 0.12 ppm/C less drift than the 5 C grid (0.37 ppm/C
+   for a 15 C grid). The trim bench fell to 141 s per sample. The core bench stayed at 111 s,
+   because most of its time is spent reading its 31 decks per sample.
+#. A reach of 30 C gave the same trim_high sweep at ss_cold to 20 nV with six decks instead of
+   eight, but no less time, since the points then start further from their solution. The reach
+   stays at 25 C. Going straight to true gmin stepping for the trim bench's first solution
+   (``gminsteps=10``, with and without ``noopiter``) made it eight times slower.
