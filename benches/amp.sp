@@ -35,7 +35,7 @@ cservo2 lowpass2 0 1e3
 eservo2 drive2 cm target lowpass2 1
 vac2 inp2 drive2 dc 0 ac 0
 
-.options klu
+* sparse solver: under klu the operating point at ff_hot, 27 C failed
 .control
 set num_threads=1
 

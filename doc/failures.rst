@@ -660,8 +660,9 @@ signoff/bandgap.toml BENCH --corner tt``:
    from 339 s to 170 s of user time per sample, with the same figures to 0.0001 ppm/C, the loops
    bench from 173 s per run (the CI run, under load) to 80 s, and the transient benches by a third, with the same
    waveforms. The amplifier offset bench stays on the sparse solver, because under KLU 2 of its 20
-   operating points at tt, -40 C settled on the servo's rail (599.8 mV), and the noise bench
-   keeps it (Noise analysis aborted, above).
+   operating points at tt, -40 C settled on the servo's rail (599.8 mV). So does the amplifier
+   bench, whose operating point at ff_hot, 27 C failed under KLU in a clean CI run of commit
+   4d03711, and the noise bench (Noise analysis aborted, above).
 #. The sweeps step 10 C and end at 125 C (18 points instead of 34). Over the 120 sweeps of the CI
    run of aca0bf7, the 10 C grid read at most 0.12 ppm/C less drift than the 5 C grid (0.37 ppm/C
    for a 15 C grid). The trim bench fell to 141 s per sample. The core bench stayed at 111 s,
