@@ -228,11 +228,13 @@ the only drawn cell.
      - Under ngbehavior=hsa each point of a dc sweep starts cold. The sweeps run as chains of
        short decks, each started from the last solution, at reltol 1e-7, and the decks set
        nodesets only on the nonlinear nets, because every nodeset costs time in each Newton
-       iteration (failure notes).
+       iteration (failure notes). The sweeps and the long benches use KLU, and the sweeps step
+       10 C.
      - the time of ``.ci/run`` on a clean clone, in the README. State: with the old core the trim
        bench at tt went from 5 min 0 s to 1 min 18 s. With the degenerated core it took 600 s of
-       CPU time per sample at tt with a nodeset on every net, and about 240 s with the nonlinear
-       nets alone; only the first operating point of a run takes gmin stepping.
+       CPU time per sample at tt with a nodeset on every net, about 240 s with the nonlinear
+       nets alone, and 141 s with KLU and the 10 C grid; only the first operating point of a run
+       takes gmin stepping.
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.
