@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	test -s $@
 	if [ $* = bandgap_amp ]; then \
-	  sed -i 's/^\.subckt bandgap_amp .*/& wpair=40 wcap=20/' $@; fi
+	  sed -i 's/^\.subckt bandgap_amp .*/& wpair=40 lpair=4 wcap=20 scale=1/' $@; fi
 
 layout: $(LAYOUT)
 

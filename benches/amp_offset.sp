@@ -15,7 +15,7 @@ vtarget target 0 {vdd - 1.2}
 
 * A1 size, the PTAT loop
 vsupply1 vdd vdd1 0
-xa1 vdd1 0 inp1 inn1 out1 vbn vbp vcn vcp enb bandgap_amp wpair=1000 wcap=60
+xa1 vdd1 0 inp1 inn1 out1 vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=60 scale=4
 cload1 out1 0 9p
 vinn1 inn1 cm 0
 * The servo holds out at the target through a 1e15 s low-pass, so every
@@ -27,7 +27,7 @@ vac1 inp1 drive1 dc 0 ac 1
 
 * A2 and A3 size, the CTAT loops
 vsupply2 vdd vdd2 0
-xa23 vdd2 0 inp2 inn2 out2 vbn vbp vcn vcp enb bandgap_amp wpair=200 wcap=90
+xa23 vdd2 0 inp2 inn2 out2 vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=90 scale=1
 cload2 out2 0 9p
 vinn2 inn2 cm 0
 rservo2 out2 lowpass2 1e12

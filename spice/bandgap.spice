@@ -7,13 +7,13 @@
 xbias VDD VSS EN vbn vbp vcn vcp enb vcp_core vcn_core gp g1 g2 VBE bandgap_bias
 
 * ptat loop: vn follows the emitter of Q1
-xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=1000 wcap=60
+xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=60 scale=4
 
 * first ctat loop: Vbe1 across R1
-xa2 VDD VSS r1 VBE g1_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 wcap=90
+xa2 VDD VSS r1 VBE g1_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=90 scale=1
 
 * second ctat loop: Vbe2 across R2, sensed through the slope tree
-xa3 VDD VSS sense ve2 g2_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 wcap=85
+xa3 VDD VSS sense ve2 g2_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=85 scale=1
 
 * loop probes: zero volts and zero amps in normal operation, set by the loops bench for ac
 vloop_ptat gp_amp gp 0
