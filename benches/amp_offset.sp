@@ -15,7 +15,7 @@ vtarget target 0 {vdd - 1.2}
 
 * A1 size, the PTAT loop
 vsupply1 vdd vdd1 0
-xa1 vdd1 0 inp1 inn1 out1 vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=60 scale=4
+xa1 vdd1 0 inp1 inn1 out1 vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=80 scale=4
 cload1 out1 0 9p
 vinn1 inn1 cm 0
 * The servo holds out at the target through a 1e15 s low-pass, so every

@@ -7,7 +7,7 @@
 xbias VDD VSS EN vbn vbp vcn vcp enb vcp_core vcn_core gp g1 g2 VBE bandgap_bias
 
 * ptat loop: vn follows the emitter of Q1
-xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=60 scale=4
+xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=80 scale=4
 
 * first ctat loop: Vbe1 across R1
 xa2 VDD VSS r1 VBE g1_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=90 scale=1

@@ -38,7 +38,7 @@ GROUPS = [
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
               "about 56 nA times scale")),
     ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "W/L 1/80, strongly inverted, 0.09 mV at the input")
+                              "W/L scale/80, strongly inverted")
      + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
      + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
              "short diode at eight times the current, shared by both sides")
@@ -48,7 +48,7 @@ GROUPS = [
         ("MFT", "nfet_01v8", 1.2, 8, "fold_sense", "vbn", "VSS", "VSS", "MFS's final current, about 150 nA"),
         ("MFP", "pfet_01v8", 1, 0.5, "VSS", "fold_sense", "fold_gate", "VDD",
          "pulls fold_gate down after the supply ramp until MFS conducts")]
-     + [("M6", "pfet_01v8", "\\{32*scale\\}", 1, "node_a", "vcp", "fold_a", "VDD", "cascode, low Vsg"),
+     + [("M6", "pfet_01v8", "\\{32*scale\\}", 1, "node_a", "vcp", "fold_a", "VDD", "wide for low Vsg and mismatch"),
         ("M7", "pfet_01v8", "\\{32*scale\\}", 1, "node_b", "vcp", "fold_b", "VDD", "matched to M6")]),
     ("cascoded mirror load", [
         ("M8", "nfet_01v8", "\\{64*scale\\}", 1, "node_a", "vcn", "sink_a", "VSS", "wide so the mirror keeps its Vds"),
