@@ -145,12 +145,14 @@ the only drawn cell.
        first-stage loads.
      - Loads sized for the remainder of the offset line, itemized by device group.
      - rows offset_a1 and offset_a23 (``amp_offset`` bench, sigma of 20 samples at tt, ss_cold and
-       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: offset_a23 met, 0.270 to 0.293 mV; offset_a1 not met, 0.197 to 0.247 mV
-       against 0.2 (``signoff sim signoff/bandgap.toml amp_offset --corner tt --samples 20``, and
-       ``ss_cold`` and ``ff_hot``). The folding sources are strongly inverted stacks on a local
-       diode with a start-up pull-down (failure notes, attempt 10), which leaves A1 with the pair
-       (0.12 mV), the folding sources (0.09) and the mirror (0.11) by Pelgrom arithmetic. The pfet
-       pair's share is at most 0.17% (``amp`` bench at the three corners), met.
+       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: offset_a1 met, 0.155 to 0.167 mV,
+       and offset_a23 met, 0.244 to 0.260 mV (``signoff sim signoff/bandgap.toml amp_offset
+       --corner ss_cold``, and ``tt`` and ``ff_hot``). The folding sources are strongly inverted
+       stacks on a local diode with a start-up pull-down (failure notes, attempt 10). A1's first
+       stage carries four times the current of A2's, with all load widths four times wider
+       (instance parameter scale), a 1000 x 8 um pair and wcap 80 (failure notes, offset
+       attempts 11 to 15); every amplifier's cascodes are four times wider. The pfet pair's share is
+       at most 0.17% (``amp`` bench at the three corners), met.
    * - DR12
      - serious
      - Weakly inverted copy errors scale as 1/T, so about 30% of their 27 C error survives the

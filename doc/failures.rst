@@ -639,3 +639,139 @@ With the folding sources on their local diode, the line bench gave 6.0 mV at ss_
 reads VREF at 1.62 V from 190 to 200 us after the supply ramp, and at ss_cold, -40 C VREF was still
 0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The cause is the slow
 start-up of row settle; the row is listed as unmet until the start-up is mended.
+
+A1 offset with a scaled first stage
+-----------------------------------
+
+After attempt 10, A1 read 0.182 to 0.229 mV at ss_cold over the bench's 20 samples
+(``signoff sim signoff/bandgap.toml amp_offset --corner ss_cold``). The offset was itemized as
+before, with the input-referred change for 1 mV on each device's threshold from the bench's
+operating point without mismatch, times that device's Pelgrom sigma (the bench's deck with the
+mismatch switch off, run in ngspice with signoff's start-up file). At ss_cold, 27 C this gave
+0.202 mV: pair 0.123, mirror 0.116, folding sources 0.096, pfet cascodes 0.039 and nfet cascodes
+0.037. The kit's mismatch moves only the threshold, so this sum is exact to first order.
+
+In strong inversion a load's share of the input-referred offset goes as the square root of its
+current over its length, and the pair's weakly inverted gm grows with its current. The mirror's pole
+goes as its overdrive over the square of its length, whatever its current. A first stage whose
+currents and load widths all grow by one factor therefore keeps its overdrives, its current
+ratios and its mirror pole, and cuts the loads' share by the square root of that factor. The
+amplifier has an instance parameter scale for this, which multiplies the widths of the tail, the
+folding sources and their diode, the folding reference and the cascodes. A2 and A3 keep scale 1.
+The offset attempts continue from attempt 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - A1 pair (um)
+     - scale, wcap
+     - Itemized at ss_cold, 27 C (mV)
+     - A1 over 20 samples at ss_cold (mV)
+     - pm_ptat at tt (deg)
+   * - 11
+     - 1000 x 4
+     - 2, 60
+     - 0.171
+     - 0.230 to 0.244
+     - 64.8 to 66.2
+   * - 12
+     - 1500 x 4
+     - 3, 60
+     - no model
+     - no model
+     - not run
+   * - 13
+     - 1000 x 4
+     - 3, 60, cascodes four times wider
+     - 0.155
+     - 0.210 to 0.216
+     - 60.3 to 62.8
+   * - 14
+     - 1000 x 8
+     - 4, 60, cascodes four times wider
+     - 0.120
+     - 0.161 to 0.167
+     - 40.7 to 46.1
+   * - 15
+     - 1000 x 8
+     - 4, 80, cascodes four times wider
+     - 0.120
+     - 0.161 to 0.167
+     - 63.9 to 66.4
+
+In attempt 11 the cascodes' share grew (pfet cascodes 0.046 mV), because the folding stacks'
+top units sit at the edge of saturation and their output conductance grew with the current. Over
+60 samples the same design read 0.180 to 0.189 mV at ss_cold (``--samples 60``), near the
+itemized figure, so the bench's 20 samples read high. Attempt 12 stopped because the lvt models end at a width
+of 1010 um. In attempt 13 every amplifier's cascodes are four times wider, which lowers their Vsg
+and Vgs by 40 to 50 mV and their mismatch by half. Their share fell to 0.007 and 0.003 mV, and the
+CTAT margins rose a little. The 20 samples still read 0.216 mV. Taking each device's threshold
+draw from each sample and weighting it by the itemized sensitivity gives 0.212 mV over the same
+20 samples: pair 0.135, mirror 0.092, folding sources 0.058, and the three groups happen to
+correlate in this draw. Only a smaller pair and smaller loads together bring it down.
+
+Attempt 14 lengthens the A1 pair to 1000 x 8 um (the widest device of the lvt bin) and takes
+scale 4. The PTAT loop then crossed at 21.6 to 27.6 kHz at tt with its phase crossing at 61 kHz,
+where the longer pair's drain charge and the mirror's pole and zero sit. Attempt 15 keeps it with
+A1's Miller capacitor at wcap 80 (about 12.5 pF, under the 20 pF of the budget). It is in the
+schematic. A1 draws 6.58 uA at tt against the 7 uA of its budget, most of the increase in the
+folding reference (0.6 uA times scale) (``signoff sim signoff/bandgap.toml amp --corner tt``).
+Itemized, attempt 15 gives 0.120 mV at ss_cold, 27 C (pair 0.087, mirror 0.068, folding sources
+0.047) and 0.117 mV at -40 C. Over the bench's 20 samples (``signoff sim signoff/bandgap.toml
+amp_offset --corner ss_cold``, and ``tt`` and ``ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A1 at -40, 27, 125 C (mV)
+     - A2/A3 at -40, 27, 125 C (mV)
+   * - tt
+     - 0.164, 0.167, 0.163
+     - 0.249, 0.257, 0.254
+   * - ss_cold
+     - 0.161, 0.167, 0.166
+     - 0.249, 0.260, 0.259
+   * - ff_hot
+     - 0.158, 0.159, 0.155
+     - 0.245, 0.249, 0.244
+
+The loops bench (``signoff sim signoff/bandgap.toml loops --corner tt``, and ``ss_cold`` and
+``ff_hot``) gives, over -40, 27 and 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PTAT crossover (kHz)
+     - pm_ptat (deg)
+     - pm_ctat1 (deg)
+     - pm_ctat2 (deg)
+     - Least gain margin (dB)
+   * - tt
+     - 13.4 to 17.1
+     - 63.9 to 66.4
+     - 68.0 to 72.7
+     - 58.4 to 64.8
+     - 13.3
+   * - ss_cold
+     - 11.1 to 14.2
+     - 67.8 to 70.4
+     - 71.9 to 76.6
+     - 59.6 to 68.6
+     - 13.5
+   * - ff_hot
+     - 16.5 to 21.3
+     - 58.9 to 61.6
+     - 63.2 to 68.0
+     - 54.0 to 60.1
+     - 13.0
+
+Over 60 samples at ss_cold, -40 C, attempt 11 also gave one A2/A3 sample at 3.66 mV (sample 41,
+``--samples 60``), where the others stay within 0.72 mV. In that sample the boost's push-up
+device (MBPO) carries 3.4 nA into node_b at balance, against 0.4 pA in sample 40 (the same deck
+in ngspice with signoff's start-up file). The likely cause is the boost's threshold of 0.7 of its
+tail, which leaves its small devices (4 um2) little margin against their own mismatch at -40 C;
+which device tips it was not traced. The bench's 20 samples hold no such draw, and attempt 15
+did not change the boost.
