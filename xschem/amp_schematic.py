@@ -19,7 +19,7 @@ PORTS = [
 UNIT_L = 20
 # first-stage widths scale with the instance parameter scale, which sets the stage current
 TAIL = ("\\{2*scale\\}", 2)
-FOLD = ("\\{4*scale\\}", 16)
+FOLD = ("\\{5*scale\\}", 16)
 MIRROR = ("\\{0.5*scale\\}", 8)
 ZERO_UNITS = 20
 
@@ -38,7 +38,7 @@ GROUPS = [
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
               "about 56 nA times scale")),
     ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "W/L scale/80, strongly inverted")
+                              "W/L scale/64, strongly inverted, headroom at ss, -40 C")
      + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
      + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
              "short diode at eight times the current, shared by both sides")
