@@ -145,13 +145,14 @@ the only drawn cell.
        first-stage loads.
      - Loads sized for the remainder of the offset line, itemized by device group.
      - rows offset_a1 and offset_a23 (``amp_offset`` bench, sigma of 20 samples at tt, ss_cold and
-       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: offset_a1 met, 0.155 to 0.167 mV,
-       and offset_a23 met, 0.244 to 0.260 mV (``signoff sim signoff/bandgap.toml amp_offset
+       ff_hot, at -40, 27 and 125 C) and amp_pfet_share. State: offset_a1 met, 0.155 to 0.170 mV,
+       and offset_a23 met, 0.244 to 0.261 mV (``signoff sim signoff/bandgap.toml amp_offset
        --corner ss_cold``, and ``tt`` and ``ff_hot``). The folding sources are strongly inverted
        stacks on a local diode with a start-up pull-down (failure notes, attempt 10). A1's first
        stage carries four times the current of A2's, with all load widths four times wider
        (instance parameter scale), a 1000 x 8 um pair and wcap 80 (failure notes, offset
-       attempts 11 to 15); every amplifier's cascodes are four times wider. The pfet pair's share is
+       attempts 11 to 16); every amplifier's cascodes are four times wider, and its folding stacks
+       are 5 um wide times scale, for the headroom of the folding reference at ss, -40 C. The pfet pair's share is
        at most 0.17% (``amp`` bench at the three corners), met.
    * - DR12
      - serious

@@ -714,12 +714,11 @@ correlate in this draw. Only a smaller pair and smaller loads together bring it 
 Attempt 14 lengthens the A1 pair to 1000 x 8 um (the widest device of the lvt bin) and takes
 scale 4. The PTAT loop then crossed at 21.6 to 27.6 kHz at tt with its phase crossing at 61 kHz,
 where the longer pair's drain charge and the mirror's pole and zero sit. Attempt 15 keeps it with
-A1's Miller capacitor at wcap 80 (about 12.5 pF, under the 20 pF of the budget). It is in the
-schematic. A1 draws 6.58 uA at tt against the 7 uA of its budget, most of the increase in the
+A1's Miller capacitor at wcap 80 (about 12.5 pF, under the 20 pF of the budget). A1 draws 6.58 uA at tt against the 7 uA of its budget, most of the increase in the
 folding reference (0.6 uA times scale) (``signoff sim signoff/bandgap.toml amp --corner tt``).
 Itemized, attempt 15 gives 0.120 mV at ss_cold, 27 C (pair 0.087, mirror 0.068, folding sources
-0.047) and 0.117 mV at -40 C. Over the bench's 20 samples (``signoff sim signoff/bandgap.toml
-amp_offset --corner ss_cold``, and ``tt`` and ``ff_hot``):
+0.047) and 0.117 mV at -40 C. Over the bench's 20 samples attempt 15 gives
+(``signoff sim signoff/bandgap.toml amp_offset --corner ss_cold``, and ``tt`` and ``ff_hot``):
 
 .. list-table::
    :header-rows: 1
@@ -737,8 +736,8 @@ amp_offset --corner ss_cold``, and ``tt`` and ``ff_hot``):
      - 0.158, 0.159, 0.155
      - 0.245, 0.249, 0.244
 
-The loops bench (``signoff sim signoff/bandgap.toml loops --corner tt``, and ``ss_cold`` and
-``ff_hot``) gives, over -40, 27 and 125 C:
+For attempt 15 the loops bench (``signoff sim signoff/bandgap.toml loops --corner tt``, and
+``ss_cold`` and ``ff_hot``) gives, over -40, 27 and 125 C:
 
 .. list-table::
    :header-rows: 1
@@ -775,3 +774,46 @@ in ngspice with signoff's start-up file). The likely cause is the boost's thresh
 tail, which leaves its small devices (4 um2) little margin against their own mismatch at -40 C;
 which device tips it was not traced. The bench's 20 samples hold no such draw, and attempt 15
 did not change the boost.
+
+With attempt 15, row psrr read 45.1 dB at ss_cold against 45, and 59.3 and 58.9 dB at tt and
+ff_hot (``signoff sim signoff/bandgap.toml psrr --corner ss_cold``, and ``tt`` and ``ff_hot``).
+With A1 back at scale 1 and the wider cascodes kept, the same command gave 66.6 dB, with the pair
+at 1000 x 4 and scale 4 45.1 dB, and with wcap 90 44.7 dB, so the loss comes with the scale. The
+scaled tail and folding reference carry 5.1 times A2's current rather than 4, since the W=2 and
+W=2.4 references lose more to their narrow width. At ss, 1.62 V, -40 C the folding diode then
+needs 46 mV more, and the folding reference MFR keeps 0.114 V of drain voltage against 0.168 V
+at scale 1 (operating point of the psrr deck in ngspice with signoff's start-up file). Attempt 16
+widens every folding stack and its diode from 4 to 5 um times scale, which lowers their Vsg.
+It is in the schematic. Its figures come from the same commands as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A1 at -40, 27, 125 C (mV)
+     - A2/A3 at -40, 27, 125 C (mV)
+     - pm_ptat, pm_ctat1, pm_ctat2 (deg)
+     - PTAT crossover (kHz)
+     - psrr (dB)
+   * - tt
+     - 0.163, 0.166, 0.163
+     - 0.250, 0.257, 0.254
+     - 64.4, 68.5, 58.9 or more
+     - 13.5 to 17.2
+     - 60.3
+   * - ss_cold
+     - 0.164, 0.170, 0.168
+     - 0.250, 0.261, 0.259
+     - 68.3, 72.3, 60.0 or more
+     - 11.2 to 14.2
+     - 50.2
+   * - ff_hot
+     - 0.157, 0.158, 0.155
+     - 0.245, 0.249, 0.244
+     - 59.5, 64.0, 54.7 or more
+     - 16.6 to 21.5
+     - 59.7
+
+The least gain margin is 12.9 dB (A2 and A3, ff_hot, -40 C). Row function reads 0.6021 V at tt
+and ff_hot and 0.6027 V at ss_cold (``signoff sim signoff/bandgap.toml function --corner tt``,
+and the other two), A1 draws 6.59 uA at tt, and its gain is 121.9 dB (``amp --corner tt``).

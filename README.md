@@ -69,8 +69,8 @@ bandgap_core with the other cells as schematics.
 | settle_enable, after EN | at most 50 us | 158.5 us | ss_cold, -40 C | CI | pending |
 | pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 51.2 deg (second CTAT) | ff_hot, -40 C | CI | met |
 | noise, 10 Hz to 100 kHz, estimate from .noise | printed | 424 uV rms | tt | CI | stretch |
-| offset_a1, sigma of 20 | at most 0.2 mV | 0.167 mV (0.155 at best) | ss_cold, 27 C | signoff sim | met |
-| offset_a23, sigma of 20 | at most 0.35 mV | 0.260 mV | ss_cold, 27 C | signoff sim | met |
+| offset_a1, sigma of 20 | at most 0.2 mV | 0.170 mV (0.155 at best) | ss_cold, 27 C | signoff sim | met |
+| offset_a23, sigma of 20 | at most 0.35 mV | 0.261 mV | ss_cold, 27 C | signoff sim | met |
 | amp_pfet_share | at most 0.5% | 0.25% | ss, low R and C, -40 C | signoff sim, crossings | met |
 | headroom, gate nets at codes 0 and 63 | at least 0.25 V | 0.301 V (g1) | ss_cold, -40 C | signoff sim, before the folding-source change | met |
 | headroom, r2_drive at code 0 | at most 0.91 V | 0.848 V | ss_cold, -40 C | signoff sim, before the folding-source change | met |
