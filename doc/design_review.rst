@@ -54,11 +54,13 @@ the only drawn cell.
      - serious
      - The three loops differ about ten times in gain, so one compensation cannot serve them all;
        the CTAT loops cross above their R-node poles.
-     - The Miller capacitor and the pair width are instance parameters: A1 wcap=36, A2 wcap=90,
-       A3 wcap=85, with a nulling resistor in the amplifier and a first stage of 25 nA.
+     - The Miller capacitor, the pair size and a first-stage scale are instance parameters: A1
+       wcap=80 with its first stage scaled four times, A2 wcap=90, A3 wcap=85, with a nulling
+       resistor in the amplifier.
      - rows pm_ptat, pm_ctat1 and pm_ctat2 at -40, 27 and 125 C, ``loops`` bench, which also prints
-       each crossover and R-node pole (table below). State: met at every corner and temperature; the
-       least margin is 54.0 degrees (PTAT loop, ff_hot, -40 C).
+       each crossover and R-node pole (table below). State: met at every corner and temperature;
+       the least margin is 54.7 degrees (second CTAT loop, ff_hot), ``signoff sim
+       signoff/bandgap.toml loops`` at each corner with offset attempt 16 of the failure notes.
    * - DR4
      - serious
      - Complementary pass gates do not conduct at Vbe2 near 0.87 V at ss, -40 C, 1.62 V, which puts
