@@ -181,12 +181,19 @@ the only drawn cell.
      - With the crossover fixed, a Miller stage's slew rate is set by gm/Id, and the VREF pole
        takes 6.9 time constants to 0.1%.
      - A first-stage current boost on large inputs; release and loops budgeted.
-     - rows settle and settle_enable at both temperature ends of every corner. State: not met. With the folding sources on their local diode the startup
-       bench reads 188.1 us at tt, -40 C and does not settle within its record at tt, 125 C
-       (162.9 and 201.3 us before), 139.5 and 170.1 us at ff_hot and no settling at ss_cold
-       within the record; settle_enable reads 79.8 to 158.5 us over the three corners
-       (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``, each corner). The slow term is the PTAT loop, which winds gp up to 80 mV past its operating point
-       and returns at 1 to 2 mV/us (failure notes, settling attempts 11 to 22).
+     - rows settle and settle_enable at both temperature ends of every corner. State: not met.
+       With lvt diode clamps on the amplifiers' folding nodes (settling attempt 23) the startup
+       bench reads 148.6 and 144.7 us at tt, 185.5 and 164.3 us at ss_cold and 111.6 and 122.2 us
+       at ff_hot, at -40 and 125 C (188.1 us, no settling within the record, and 139.5 and
+       170.1 us before), and settle_enable reads 80.7 to 159.6 us over the three corners (79.8 to 158.5 us before)
+       (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``, each corner,
+       schematic amplifiers and bias, extracted core). Without the clamps A1's pair pulled its
+       folding nodes into triode during start-up and starved its mirror for about 90 us. What is
+       left: A1's folding current stays below its tail until about 45 us at tt, -40 C while
+       fold_gate settles; the PTAT loop's phase crosses -180 degrees at 45 to 67 kHz, so its
+       crossover cannot reach the budget; and each Miller capacitor's start-up charge, about
+       3.9 pC for A2 at tt, -40 C, passes through a first stage of at most about 132 nA (failure
+       notes, settling attempts 23 to 31).
    * - DR15
      - serious
      - A boost whose describing-function gain exceeds a loop's gain margin makes a limit cycle that
@@ -196,7 +203,11 @@ the only drawn cell.
        220 us and the enable record 210 us past the edge. State: the gain margins are 13.9 to 23.8 dB over tt, ss_cold and ff_hot
        (table below). The boost (about 76 nA past 25 mV, at most 1.9 uS) stays below them. A boost
        of 600 nA made a limit cycle of 3.3 us period in the startup deck; 300 nA did not at tt,
-       -40 C but breaks the rule (slew_boost).
+       -40 C but breaks the rule (slew_boost). The folding-node clamps leave the loop figures
+       unchanged at tt (PTAT gain margin 21.0 to 23.8 dB, ``signoff sim signoff/bandgap.toml loops
+       --corner tt``). With A1 at wcap 40 the PTAT gain margin falls to 10.8 dB and pm_ptat to
+       48.4 degrees at ff_hot, -40 C (``loops --corner ff_hot``), and at wcap 30 the startup deck
+       rings with a period of about 40 us at tt, -40 C (settling attempts 25 and 26).
    * - DR16
      - serious
      - Supply rejection 39.8 dB at 1 kHz at ss_cold, path unknown.
@@ -248,7 +259,13 @@ the only drawn cell.
        units of R of the core's Q0 leg, so it carries IP/2 as that leg does. A kick on the gate
        nets, held by the same sense, brought the core's first current from 31.6 to 23.8 us at tt,
        -40 C but did not shorten settling, and without the kick into ve1 the macro latched after
-       the EN pulse; it was not taken in (failure notes). The rows are listed under DR14.
+       the EN pulse; it was not taken in (failure notes). Replicas of the CTAT nets' core units
+       with a pull-down on each gate net (settling attempts 27 to 30, plain ngspice at tt) brought
+       all three nets near 0.65 V by 15 us, but g1 and g2 were released about 0.1 to 0.15 V above
+       their operating points at -40 C, because a threshold from the bias unit rises with
+       temperature while I1 and I2 fall, and the Miller capacitors still had to be recharged
+       through the first stages; settling stayed at 130 to 136 us at -40 C. None was taken in. The
+       rows are listed under DR14.
 
 Loop crossovers and R-node poles
 --------------------------------

@@ -631,6 +631,124 @@ need a PTAT loop that neither winds up nor crawls: a crossover inside the budget
 with an output stage that cannot cut off during the slew, and the CTAT amplifiers' slewing is
 only the second term.
 
+Folding nodes starved during start-up
+------------------------------------
+
+The same kind of run (plain ngspice on the signoff run's startup deck at tt, -40 C, with A1's
+internal nodes saved) shows that the PTAT loop is held back inside A1's first stage. Until the core
+conducts, VBE leads vn by up to 0.7 V, so A1's pair steers its whole 56 nA tail into fold_a while
+the folding sources, whose gate net is still settling, supply less. fold_a falls onto the tail
+node, the 4000 um2 device works in triode, and its channel (about 17 pF) loads fold_a, which then
+rises at about 1 mV/us and passes 1.4 V only at 91 us. Until then the cascode M6 and the mirror
+are off (node_a at 0.33 V against 0.89 V), and node_b is held only by the boost. node_b itself
+stayed within about 0.1 V of its operating level, so the output pfet was not cut off by node_b:
+gp wound past its operating point because A1 could not turn round while its mirror was starved,
+and a clamp on node_b alone would not have changed that.
+
+Attempt 23 clamps both folding nodes of every amplifier with an lvt nfet diode (W=1 L=4) from
+VDD. The clamp holds each node at VDD less the lvt threshold with its body effect, about 1.13 V at
+tt, -40 C. That is above the pair's triode edge (the tail node reaches about 0.47 V) and 0.37 V
+below the node's operating level of 1.50 V, where the clamp is off. In the plain run fold_a passes
+1.4 V at 50 us and node_a 0.8 V at 65 us, against 91 and 103 us without the clamp. On the
+amplifier bench at tt the clamp moves the systematic offset at 125 C by 12 uV (A1) and 30 uV
+(A2/A3), lowers the gain at 125 C from 125.0 to 111.1 dB (A1) and from 113.2 to 107.4 dB (A2/A3),
+and adds 8 nA of supply current (``signoff sim signoff/bandgap.toml amp --corner tt`` with and
+without the clamp). Attempt 23 is in the schematic. Attempts 24 to 31 were plain ngspice runs of
+the same deck on copies of the netlists, each with a record of 150 us (120 us for attempt 24 and
+for attempt 26 at -40 C), and their settling times are read against the final VREF of the signoff
+run at the same temperature (0.60204 V at -40 C, 0.60256 V at 125 C) with the same 0.1% band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Settle at tt, -40 and 125 C (us)
+     - Other corners (us)
+     - Run
+   * - 23
+     - lvt diode clamps on both folding nodes of each amplifier
+     - 148.6, 144.7 (188.1 and not settled before)
+     - ss_cold 185.5, 164.3; ff_hot 111.6, 122.2; enable tt 119.7, 122.0; enable ss_cold
+       159.6, 149.5; enable ff_hot 80.7, 92.3
+     - ``signoff sim signoff/bandgap.toml startup --corner tt``, ``ss_cold``, ``ff_hot``, and
+       ``enable`` at each corner
+   * - 24
+     - 23, with the tail held off by a series nfet until fold_sense releases
+     - not settled (+4.3 mV at 120 us, against +4.7 mV with 23 alone), not run
+     - not run
+     - plain
+   * - 25
+     - 23, with A1 at wcap 40
+     - 131.0, 140.6
+     - loops bench: pm_ptat 48.4 degrees at ff_hot, -40 C
+     - plain; ``signoff sim signoff/bandgap.toml loops --corner tt``, ``ff_hot``
+   * - 26
+     - 23, with A1 at wcap 30
+     - not settled (-3.5 mV at 120 us, ringing with a period of about 40 us), 149.4
+     - not run
+     - plain
+   * - 27
+     - 25, with a pull-down on each gate net (nfet W=0.42 L=16, about 5 uA) until a sense
+       replica of that net's core units carries a threshold set by a bias unit
+     - 136.1, 141.1
+     - not run
+     - plain
+   * - 28
+     - 27, with the CTAT senses' thresholds set by resistors (9 units of res_high_po W=0.35
+       L=100) into ratioed inverters
+     - 136.3, 141.2
+     - not run
+     - plain
+   * - 29
+     - 28, with node_b of each amplifier held on a replica of its output pfet (W=2 L=1 at
+       0.2 uA) through an lvt switch until the release
+     - 135.6, not run
+     - not run
+     - plain
+   * - 30
+     - 29, without the kick into ve1
+     - 130.5, not run
+     - not run
+     - plain
+   * - 31
+     - 23, with fold_gate pulled down by an nfet (W=0.42 L=4) from an inverter on fold_sense and
+       the sense threshold doubled (MFT W=2.4)
+     - not settled (fold_gate in a relaxation oscillation for the whole record, VREF +3.8 mV at
+       150 us), not run
+     - not run
+     - plain
+
+The clamp shortens start-up at every corner and lets the startup bench settle inside its record at
+tt, 125 C and at ss_cold, but it lengthens enable settling at tt, 125 C from 108.5 to 122.0 us
+and at ff_hot from 79.8 and 88.8 to 80.7 and 92.3 us; the cause of that was not traced.
+
+What still holds the loops back, from the saved nodes of these runs:
+
+- The folding current itself. fold_gate approaches its final 0.332 V only slowly at tt, -40 C
+  (0.38 V at 30 us, 0.355 V at 45 us), because below about 1 V only the 0.6 uA reference of its
+  diode pulls the 23 pF down; the pull-down pfet, a source follower, stops about a threshold above
+  fold_sense. Until about 45 us the folding current is below the tail current, so with attempts 29
+  and 30 both folding nodes of A1 sit on the clamp (about 1.17 V), M6 and M7 stay off and the
+  mirror stays off. A stronger pull-down released by the same sense (attempt 31) oscillates,
+  because the sense does not reach a doubled threshold at the settled gate voltage.
+- The PTAT loop's phase crosses -180 degrees at 45 to 67 kHz (loops bench at tt and ff_hot), so
+  no A1 Miller capacitor puts its crossover in the 30 to 80 kHz of the loop budget with 50 degrees
+  of margin: wcap 40 gives 12.5 to 18.6 kHz and misses row pm_ptat at ff_hot, -40 C.
+- The Miller capacitors' own charge. Pulling the gate nets down quickly (attempts 27 and 28) brings
+  all three to 0.65 V by 15 us against 1.49 V, but it drags each amplifier's node_b down through
+  its Miller capacitor (A2's to 0.62 V against 0.673 V), so the output pfet then pushes against the
+  pull-down. The capacitor's voltage still has to move by its whole start-up swing: for A2 at tt,
+  -40 C about 0.24 V on 16 pF, 3.9 pC, which a first stage and boost of at most about 132 nA
+  deliver in no less than 30 us. With node_b held on its replica (attempt 29) g1 and g2 reach their
+  operating points at 45 to 50 us instead of 55 to 60 us, and the PTAT loop is then the slow term.
+- A threshold from the bias unit cannot release the CTAT nets near their operating points. Per core
+  unit, I1 is 0.545 uA at -40 C and 0.301 uA at 125 C and I2 0.229 and 0.126 uA (tt), while the
+  bias unit rises with temperature, so a threshold at half the sensed current at 125 C is under a
+  fifth of it at -40 C and releases g1 about 0.15 V above its operating point. The resistor
+  thresholds of attempt 28 follow the CTAT currents better but released g1 at 0.58 V against
+  0.485 V.
+
 Row line read before the start-up settled
 -----------------------------------------
 
