@@ -181,33 +181,34 @@ the only drawn cell.
      - With the crossover fixed, a Miller stage's slew rate is set by gm/Id, and the VREF pole
        takes 6.9 time constants to 0.1%.
      - A first-stage current boost on large inputs; release and loops budgeted.
-     - rows settle and settle_enable at both temperature ends of every corner. State: not met.
-       With lvt diode clamps on the amplifiers' folding nodes (settling attempt 23) the startup
-       bench reads 148.6 and 144.7 us at tt, 185.5 and 164.3 us at ss_cold and 111.6 and 122.2 us
-       at ff_hot, at -40 and 125 C (188.1 us, no settling within the record, and 139.5 and
-       170.1 us before), and settle_enable reads 80.7 to 159.6 us over the three corners (79.8 to 158.5 us before)
-       (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``, each corner,
-       schematic amplifiers and bias, extracted core). Without the clamps A1's pair pulled its
-       folding nodes into triode during start-up and starved its mirror for about 90 us. What is
-       left: A1's folding current stays below its tail until about 45 us at tt, -40 C while
+     - rows settle and settle_enable at both temperature ends of every corner. State: not met. With
+       weak lvt diode clamps on the amplifiers' folding nodes (settling attempt 32) the startup
+       bench reads 150.6 and 154.2 us at tt, 188.3 and 187.1 us at ss_cold and 112.4 and 121.9 us
+       at ff_hot, at -40 and 125 C (188.1 us, no settling within the record, and 139.5 and 170.1 us
+       before), and settle_enable reads 71.9 to 159.4 us over the three corners, against 79.8 to
+       158.5 us before (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``,
+       each corner, schematic amplifiers and bias, extracted core). Without the clamps A1's pair
+       pulled its folding nodes into triode during start-up and starved its mirror for about 90 us.
+       What is left: A1's folding current stays below its tail until about 45 us at tt, -40 C while
        fold_gate settles; the PTAT loop's phase crosses -180 degrees at 45 to 67 kHz, so its
-       crossover cannot reach the budget; and each Miller capacitor's start-up charge, about
-       3.9 pC for A2 at tt, -40 C, passes through a first stage of at most about 132 nA (failure
-       notes, settling attempts 23 to 31).
+       crossover cannot reach the budget; and each Miller capacitor's start-up charge, about 3.9 pC
+       for A2 at tt, -40 C, passes through a first stage of at most about 132 nA (failure notes,
+       settling attempts 23 to 32).
    * - DR15
      - serious
      - A boost whose describing-function gain exceeds a loop's gain margin makes a limit cycle that
        the ac bench cannot see.
      - Boost gain below each loop's gain margin; gain margins in the loop table.
-     - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs
-       220 us and the enable record 210 us past the edge. State: the gain margins are 13.9 to 23.8 dB over tt, ss_cold and ff_hot
-       (table below). The boost (about 76 nA past 25 mV, at most 1.9 uS) stays below them. A boost
-       of 600 nA made a limit cycle of 3.3 us period in the startup deck; 300 nA did not at tt,
-       -40 C but breaks the rule (slew_boost). The folding-node clamps leave the loop figures
-       unchanged at tt (PTAT gain margin 21.0 to 23.8 dB, ``signoff sim signoff/bandgap.toml loops
-       --corner tt``). With A1 at wcap 40 the PTAT gain margin falls to 10.8 dB and pm_ptat to
-       48.4 degrees at ff_hot, -40 C (``loops --corner ff_hot``), and at wcap 30 the startup deck
-       rings with a period of about 40 us at tt, -40 C (settling attempts 25 and 26).
+     - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs 220
+       us and the enable record 210 us past the edge. State: the gain margins are 13.9 to 23.8 dB
+       over tt, ss_cold and ff_hot (table below). The boost (about 76 nA past 25 mV, at most 1.9
+       uS) stays below them. A boost of 600 nA made a limit cycle of 3.3 us period in the startup
+       deck; 300 nA did not at tt, -40 C but breaks the rule (slew_boost). Attempt 23's
+       folding-node clamps left the loop figures unchanged at tt (PTAT gain margin 21.0 to 23.8 dB,
+       ``signoff sim signoff/bandgap.toml loops --corner tt``). With A1 at wcap 40 the PTAT gain
+       margin falls to 10.8 dB and pm_ptat to 48.4 degrees at ff_hot, -40 C (``loops --corner
+       ff_hot``), and at wcap 30 the startup deck rings with a period of about 40 us at tt, -40 C
+       (settling attempts 25 and 26).
    * - DR16
      - serious
      - Supply rejection 39.8 dB at 1 kHz at ss_cold, path unknown.
@@ -255,17 +256,17 @@ the only drawn cell.
      - The start-up sense replica is a bare copy of gp and releases the kick early once the core is
        degenerated.
      - The replica built like the core's units.
-     - rows settle and settle_enable. State: the replica is seven core gp units over the 12
-       units of R of the core's Q0 leg, so it carries IP/2 as that leg does. A kick on the gate
-       nets, held by the same sense, brought the core's first current from 31.6 to 23.8 us at tt,
-       -40 C but did not shorten settling, and without the kick into ve1 the macro latched after
-       the EN pulse; it was not taken in (failure notes). Replicas of the CTAT nets' core units
-       with a pull-down on each gate net (settling attempts 27 to 30, plain ngspice at tt) brought
-       all three nets near 0.65 V by 15 us, but g1 and g2 were released about 0.1 to 0.15 V above
-       their operating points at -40 C, because a threshold from the bias unit rises with
-       temperature while I1 and I2 fall, and the Miller capacitors still had to be recharged
-       through the first stages; settling stayed at 130 to 136 us at -40 C. None was taken in. The
-       rows are listed under DR14.
+     - rows settle and settle_enable. State: the replica is seven core gp units over the 12 units
+       of R of the core's Q0 leg, so it carries IP/2 as that leg does. A kick on the gate nets,
+       held by the same sense, brought the core's first current from 31.6 to 23.8 us at tt, -40 C
+       but did not shorten settling, and without the kick into ve1 the macro latched after the EN
+       pulse; it was not taken in (failure notes). Replicas of the CTAT nets' core units with a
+       pull-down on each gate net (settling attempts 27 to 30, plain ngspice at tt) brought all
+       three nets near 0.65 V by 15 us, but g1 and g2 were released about 0.1 to 0.15 V above their
+       operating points at -40 C, because a threshold from the bias unit rises with temperature
+       while I1 and I2 fall, and the Miller capacitors still had to be recharged through the first
+       stages; settling stayed at 130 to 136 us at -40 C. None was taken in. The rows are listed
+       under DR14.
 
 Loop crossovers and R-node poles
 --------------------------------

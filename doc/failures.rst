@@ -632,7 +632,7 @@ with an output stage that cannot cut off during the slew, and the CTAT amplifier
 only the second term.
 
 Folding nodes starved during start-up
-------------------------------------
+-------------------------------------
 
 The same kind of run (plain ngspice on the signoff run's startup deck at tt, -40 C, with A1's
 internal nodes saved) shows that the PTAT loop is held back inside A1's first stage. Until the core
@@ -645,18 +645,28 @@ stayed within about 0.1 V of its operating level, so the output pfet was not cut
 gp wound past its operating point because A1 could not turn round while its mirror was starved,
 and a clamp on node_b alone would not have changed that.
 
-Attempt 23 clamps both folding nodes of every amplifier with an lvt nfet diode (W=1 L=4) from
-VDD. The clamp holds each node at VDD less the lvt threshold with its body effect, about 1.13 V at
-tt, -40 C. That is above the pair's triode edge (the tail node reaches about 0.47 V) and 0.37 V
-below the node's operating level of 1.50 V, where the clamp is off. In the plain run fold_a passes
-1.4 V at 50 us and node_a 0.8 V at 65 us, against 91 and 103 us without the clamp. On the
-amplifier bench at tt the clamp moves the systematic offset at 125 C by 12 uV (A1) and 30 uV
-(A2/A3), lowers the gain at 125 C from 125.0 to 111.1 dB (A1) and from 113.2 to 107.4 dB (A2/A3),
-and adds 8 nA of supply current (``signoff sim signoff/bandgap.toml amp --corner tt`` with and
-without the clamp). Attempt 23 is in the schematic. Attempts 24 to 31 were plain ngspice runs of
-the same deck on copies of the netlists, each with a record of 150 us (120 us for attempt 24 and
-for attempt 26 at -40 C), and their settling times are read against the final VREF of the signoff
-run at the same temperature (0.60204 V at -40 C, 0.60256 V at 125 C) with the same 0.1% band.
+Attempt 23 clamped both folding nodes of every amplifier with an lvt nfet diode (W=1 L=4) from VDD.
+The clamp holds each node at VDD less the lvt threshold with its body effect, about 1.13 V at tt,
+-40 C. That is above the pair's triode edge (the tail node reaches about 0.47 V) and 0.37 V below
+the node's operating level of 1.50 V, where the clamp is off. In the plain run fold_a passes 1.4 V
+at 50 us and node_a 0.8 V at 65 us, against 91 and 103 us without the clamp. On the amplifier bench
+at tt the clamp moves the systematic offset at 125 C by 12 uV (A1) and 30 uV (A2/A3), lowers the
+gain at 125 C from 125.0 to 111.1 dB (A1) and from 113.2 to 107.4 dB (A2/A3), and adds 8 nA of
+supply current (``signoff sim signoff/bandgap.toml amp --corner tt`` with and without the clamp).
+At ff, 125 C and 1.62 V, however, that clamp conducts at the operating point: the line bench read
+VREF 0.60399 V at 1.62 V against 0.60215 V without the clamp, and row line 2.56 mV at ff_hot
+(``signoff sim signoff/bandgap.toml line --corner ff_hot``; 0.08 mV in the CI run of commit
+aca0bf7). The clamp's source sits lower at the low supply, so its body effect is smaller, and the
+lvt threshold is lowest at ff and 125 C. Attempt 32 makes the clamp five times weaker (W=0.42 L=8),
+which leaves 0.60264 V at 1.62 V (plain runs of the line deck at ff_hot) and is in the schematic.
+With it the amplifier bench meets its rows at tt and ff_hot, and at tt, 125 C it moves the
+systematic offset by 5 uV (A1) and 6 uV (A2/A3) and the gain to 119.0 and 111.4 dB (``signoff sim
+signoff/bandgap.toml amp --corner tt``, ``ff_hot``); the trim, function, noise and offset benches
+have not been run with either clamp, and psrr only with attempt 23's (54.7 dB at ss_cold, as
+before). Attempts 24 to 31 were plain ngspice runs of the same deck on copies of the netlists with
+attempt 23's clamp, each with a record of 150 us (120 us for attempt 24 and for attempt 26 at -40
+C), and their settling times are read against the final VREF of the signoff run at the same
+temperature (0.60204 V at -40 C, 0.60256 V at 125 C) with the same 0.1% band.
 
 .. list-table::
    :header-rows: 1
@@ -718,10 +728,19 @@ run at the same temperature (0.60204 V at -40 C, 0.60256 V at 125 C) with the sa
        150 us), not run
      - not run
      - plain
+   * - 32
+     - 23, with the clamps five times weaker (W=0.42 L=8)
+     - 150.6, 154.2
+     - ss_cold 188.3, 187.1; ff_hot 112.4, 121.9; enable tt 119.6, 99.5; enable ss_cold
+       159.4, 124.1; enable ff_hot 80.6, 71.9
+     - ``signoff sim signoff/bandgap.toml startup --corner tt``, ``ss_cold``, ``ff_hot``, and
+       ``enable`` at each corner
 
-The clamp shortens start-up at every corner and lets the startup bench settle inside its record at
-tt, 125 C and at ss_cold, but it lengthens enable settling at tt, 125 C from 108.5 to 122.0 us
-and at ff_hot from 79.8 and 88.8 to 80.7 and 92.3 us; the cause of that was not traced.
+Either clamp shortens start-up at every corner and lets the startup bench settle inside its record
+at tt, 125 C and at ss_cold. Attempt 23's clamp lengthened enable settling at tt, 125 C from 108.5
+to 122.0 us and at ff_hot from 79.8 and 88.8 to 80.7 and 92.3 us: after the EN pulse VREF
+approached from below with a time constant of about 20 us (plain runs of the enable deck at tt,
+125 C: 116.1 us after the edge with that clamp, 107.0 us without and 97.2 us with attempt 32's).
 
 What still holds the loops back, from the saved nodes of these runs:
 
@@ -757,3 +776,9 @@ With the folding sources on their local diode, the line bench gave 6.0 mV at ss_
 reads VREF at 1.62 V from 190 to 200 us after the supply ramp, and at ss_cold, -40 C VREF was still
 0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The cause is the slow
 start-up of row settle; the row is listed as unmet until the start-up is mended.
+
+With the folding-node clamps of attempt 32 the line bench reads 0.586 mV at tt, 0.824 mV at
+ss_cold and 0.768 mV at ff_hot (``signoff sim signoff/bandgap.toml line`` at each corner), so the
+row is met. Its reading at ss_cold still starts only about 2 us after the startup bench settles
+there (188.3 us at -40 C), and at ff_hot the weak clamp still moves VREF at 1.62 V by about
+0.5 mV, which is most of the figure there.

@@ -62,11 +62,11 @@ bandgap_core with the other cells as schematics.
 | drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 28.7 ppm/C (medians 6.7, 12.8, 8.6) | ff_hot sample 7 | CI | met |
 | vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6005 V | all samples | CI | met |
 | spread_untrimmed, sigma over mean | printed | 0.42 to 0.43% | all corners | CI | stretch |
-| line, 1.62 to 1.98 V | at most 2 mV | 6.0 mV (tt 1.39, ff_hot 0.08) | ss_cold | CI | pending |
+| line, 1.62 to 1.98 V | at most 2 mV | 0.824 mV (tt 0.586, ff_hot 0.768) | ss_cold | signoff sim, folding-node clamps | met |
 | psrr at 1 kHz, 10 pF | at least 45 dB | 54.7 dB | ss_cold | CI | met |
 | idd | at most 70 uA | 40.4 uA at tt, 47.5 uA at ff_hot | ff_hot | CI, signoff sim | met |
-| settle, after a 10 us ramp | at most 50 us | 188.1 us, or not settled in 220 us | tt, ss_cold | CI | pending |
-| settle_enable, after EN | at most 50 us | 158.5 us | ss_cold, -40 C | CI | pending |
+| settle, after a 10 us ramp | at most 50 us | 188.3 us (tt 154.2, ff_hot 121.9) | ss_cold, -40 C | signoff sim, folding-node clamps | pending |
+| settle_enable, after EN | at most 50 us | 159.4 us (tt 119.6, ff_hot 80.6) | ss_cold, -40 C | signoff sim, folding-node clamps | pending |
 | pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 51.2 deg (second CTAT) | ff_hot, -40 C | CI | met |
 | noise, 10 Hz to 100 kHz, estimate from .noise | printed | 424 uV rms | tt | CI | stretch |
 | offset_a1, sigma of 20 | at most 0.2 mV | 0.247 mV (0.197 at best) | ss_cold, 27 C | signoff sim | pending |
@@ -79,9 +79,10 @@ bandgap_core with the other cells as schematics.
 
 Medians are given for tt, ss_cold and ff_hot in that order. The drift rows are met at every
 corner over 10 samples each; row drift_insert_low misses by 2.4 ppm/C on one sample at ss_cold.
-Row line misses at ss_cold because its bench reads VREF at 1.62 V only 190 us after the ramp,
-before the slow start-up has settled. It was not on the pending list of commit aca0bf7, so that CI
-run will not end SIGNOFF OPEN; it is listed now.
+Row line missed at ss_cold in the CI run of commit aca0bf7 (6.0 mV) because its bench read VREF
+at 1.62 V 190 us after the ramp, before the slow start-up had settled. With clamps on the
+amplifiers' folding nodes the start-up settles within the bench's record at every corner, and
+the row is met at all three; no CI run has confirmed it yet.
 The full list of what is open is `signoff/pending`; `doc/design_review.rst` and
 `doc/failures.rst` give the reasons, and `doc/crossings.rst` the runs at the crossings of the
 supply, temperature and process ranges.
