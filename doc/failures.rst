@@ -653,6 +653,7 @@ at 50 us and node_a 0.8 V at 65 us, against 91 and 103 us without the clamp. On 
 at tt the clamp moves the systematic offset at 125 C by 12 uV (A1) and 30 uV (A2/A3), lowers the
 gain at 125 C from 125.0 to 111.1 dB (A1) and from 113.2 to 107.4 dB (A2/A3), and adds 8 nA of
 supply current (``signoff sim signoff/bandgap.toml amp --corner tt`` with and without the clamp).
+
 At ff, 125 C and 1.62 V, however, that clamp conducts at the operating point: the line bench read
 VREF 0.60399 V at 1.62 V against 0.60215 V without the clamp, and row line 2.56 mV at ff_hot
 (``signoff sim signoff/bandgap.toml line --corner ff_hot``; 0.08 mV in the CI run of commit
@@ -661,12 +662,17 @@ lvt threshold is lowest at ff and 125 C. Attempt 32 makes the clamp five times w
 which leaves 0.60264 V at 1.62 V (plain runs of the line deck at ff_hot) and is in the schematic.
 With it the amplifier bench meets its rows at tt and ff_hot, and at tt, 125 C it moves the
 systematic offset by 5 uV (A1) and 6 uV (A2/A3) and the gain to 119.0 and 111.4 dB (``signoff sim
-signoff/bandgap.toml amp --corner tt``, ``ff_hot``); the trim, function, noise and offset benches
-have not been run with either clamp, and psrr only with attempt 23's (54.7 dB at ss_cold, as
-before). Attempts 24 to 31 were plain ngspice runs of the same deck on copies of the netlists with
-attempt 23's clamp, each with a record of 150 us (120 us for attempt 24 and for attempt 26 at -40
-C), and their settling times are read against the final VREF of the signoff run at the same
-temperature (0.60204 V at -40 C, 0.60256 V at 125 C) with the same 0.1% band.
+signoff/bandgap.toml amp --corner tt``, ``ff_hot``); row psrr reads 54.7 dB at ss_cold and row idd
+40.2 uA at tt, as before, and the loops bench at ff_hot gives pm_ptat, pm_ctat1 and pm_ctat2 of at
+least 71.1, 59.9 and 51.2 degrees (``psrr --corner ss_cold``, ``supply --corner tt``, ``loops
+--corner ff_hot``). The trim, noise and offset benches have not been run with either clamp; row
+function reads 0.6019 V at ff_hot (``function --corner ff_hot``), and the same bench at tt had not
+finished after 20 minutes when it was stopped, so it gave no figure.
+
+Attempts 24 to 31 were plain ngspice runs of the same deck on copies of the netlists with attempt
+23's clamp, each with a record of 150 us (120 us for attempt 24 and for attempt 26 at -40 C), and
+their settling times are read against the final VREF of the signoff run at the same temperature
+(0.60204 V at -40 C, 0.60256 V at 125 C) with the same 0.1% band.
 
 .. list-table::
    :header-rows: 1
