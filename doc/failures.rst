@@ -774,6 +774,14 @@ What still holds the loops back, from the saved nodes of these runs:
   thresholds of attempt 28 follow the CTAT currents better but released g1 at 0.58 V against
   0.485 V.
 
+Attempt 32 was merged with A1's scaled first stage (offset attempt 16 below) and ran in the clean
+CI run of commit f7fbcac. Start-up then settled in 95.8 to 124.6 us and enable in 60.9 to 105.5 us
+over the three corners, but the clamps broke met rows at ff_hot: row offset_a23 read 0.558 mV at
+125 C against 0.249 mV without them (``signoff sim signoff/bandgap.toml amp_offset --corner
+ff_hot``), row drift 36.7 ppm/C and drift_insert_high 43.3 ppm/C on sample 5, and row line
+1.42 mV. At ff and 125 C the lvt diode conducts at the operating point, and its mismatch enters
+the folding current. The clamps were taken out again.
+
 Row line read before the start-up settled
 -----------------------------------------
 
@@ -995,9 +1003,3 @@ It is in the schematic. Its figures come from the same commands as above:
 The least gain margin is 12.9 dB (A2 and A3, ff_hot, -40 C). Row function reads 0.6021 V at tt
 and ff_hot and 0.6027 V at ss_cold (``signoff sim signoff/bandgap.toml function --corner tt``,
 and the other two), A1 draws 6.59 uA at tt, and its gain is 121.9 dB (``amp --corner tt``).
-
-With the folding-node clamps of attempt 32 the line bench reads 0.586 mV at tt, 0.824 mV at
-ss_cold and 0.768 mV at ff_hot (``signoff sim signoff/bandgap.toml line`` at each corner), so the
-row is met. Its reading at ss_cold still starts only about 2 us after the startup bench settles
-there (188.3 us at -40 C), and at ff_hot the weak clamp still moves VREF at 1.62 V by about
-0.5 mV, which is most of the figure there.

@@ -87,11 +87,6 @@ GROUPS = [
         ("M22", "pfet_01v8", 1, 0.5, "enable", "enb", "VDD", "VDD", "local inverter"),
         ("M23", "nfet_01v8", 0.42, 0.5, "enable", "enb", "VSS", "VSS", "no static current"),
         ("M24", "pfet_01v8", 2, 0.5, "out", "enable", "VDD", "VDD", "pulls out to VDD when disabled")]),
-    ("folding node clamps", [
-        ("MCA", "nfet_01v8_lvt", 0.42, 8, "VDD", "VDD", "fold_a", "VSS",
-         "holds fold_a above the pair's triode edge while the folding sources come up; "
-         "weak, since it conducts at ff, 125 C, 1.62 V"),
-        ("MCB", "nfet_01v8_lvt", 0.42, 8, "VDD", "VDD", "fold_b", "VSS", "matched to MCA")]),
 ]
 
 
