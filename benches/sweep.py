@@ -9,8 +9,10 @@ START = 27
 # takes over and can land on a false solution (trim_high bench at ss_cold, 65 C and up)
 REACH = {-1: 25, 1: 25}
 # Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3. KLU gives the
-# same solutions as the sparse solver to within 10 nV in half the time.
-OPTIONS = ".options reltol=1e-7 vntol=1e-7 klu"
+# same solutions as the sparse solver to within 10 nV in half the time, but a deck that it leaves
+# on a false solution is run again with the sparse solver.
+SPARSE_OPTIONS = ".options reltol=1e-7 vntol=1e-7"
+OPTIONS = SPARSE_OPTIONS + " klu"
 # nets this close to a rail are logic, which a code change flips
 RAIL = 1e-3
 

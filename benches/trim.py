@@ -99,13 +99,13 @@ class Bench:
         self.label = f"{corner} sample {seed}" if seed else corner
         self.state = {}
 
-    def write_deck(self, name, title, commands, state):
+    def write_deck(self, name, title, commands, state, options=chain.OPTIONS):
         lines = [
             f"trim bench {title}, {self.label}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {TOP}",
-            chain.OPTIONS,
+            options,
             *chain.nodesets(state),
             f"vvdd vdd 0 {self.vdd}",
             f"ven en_drive 0 {self.vdd}",
@@ -169,7 +169,20 @@ class Bench:
                            self.simulate, "v(vref) v(vbe)", DEPTH, self.vdd)
 
     def simulate(self, name, title, commands, state):
-        deck = self.write_deck(name, title, commands, state)
+        self.run_deck(name, title, commands, state, chain.OPTIONS)
+        if any(self.off(table) for table in readings(commands)):
+            self.run_deck(name, title, commands, state, chain.SPARSE_OPTIONS)
+
+    # a reading outside the windows after KLU: the deck is run again on the sparse solver
+    def off(self, path):
+        if not path.is_file():
+            return False
+        _, vref, _, vbe = read_table(path, 4)
+        return any(not low <= value <= high for values, (low, high) in ((vref, VREF_RANGE), (vbe, VBE_RANGE))
+                   for value in values)
+
+    def run_deck(self, name, title, commands, state, options):
+        deck = self.write_deck(name, title, commands, state, options)
         log = self.folder / f"{name}.log"
         with log.open("w") as handle:
             result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
@@ -198,6 +211,12 @@ class Bench:
         temps, vref, _ = self.read(sweep, SWEEP_POINTS)
         reference, _ = self.reading(point)
         return box_drift_ppm(list(temps) + [27.0], list(vref) + [reference]), reference
+
+
+def readings(commands):
+    """The tables of VREF and VBE that a deck's commands write."""
+    return [Path(line.split()[1]) for line in commands
+            if line.startswith("wrdata ") and line.split()[2:] == ["v(vref)", "v(vbe)"]]
 
 
 # die temperature at insertion, known to +-0.5 C, while the procedure is told 27 C

@@ -218,3 +218,38 @@ def test_bad_tap_table_fails(tmp_path, taps):
     path.write_text(text)
     with pytest.raises(procedure.TrimError):
         procedure.load_values(path)
+
+
+# a false solution under KLU: the deck runs again on the sparse solver
+
+FAKE_SOLVER = """#!/usr/bin/env python3
+import re, sys
+deck = open(sys.argv[-1]).read()
+vref = 0.0 if " klu" in deck else 0.6
+for path in re.findall(r"^wrdata (\\S+)", deck, re.M):
+    open(path, "w").write(f" 27 {vref} 27 0.67\\n")
+"""
+
+
+def test_false_solution_runs_again_on_sparse(fake_signoff):
+    script = fake_signoff / "ngspice"
+    script.write_text(FAKE_SOLVER)
+    script.chmod(0o755)
+    chain = bench.Bench()
+    chain.simulate("point", "test", chain.point("point"), {"vref": 0.6})
+    assert chain.reading("point") == (0.6, 0.67)
+    assert " klu" not in (fake_signoff / "point.sp").read_text()
+
+
+def test_readings_only_of_vref_and_vbe():
+    lines = ["dc temp 27 27 1", "wrdata a.txt v(vref) v(vbe)", "wrdata b.txt v(xdut.gp)"]
+    assert bench.readings(lines) == [Path("a.txt")]
+
+
+def test_good_solution_stays_on_klu(fake_signoff):
+    script = fake_signoff / "ngspice"
+    script.write_text(FAKE_SOLVER.replace("0.0 if", "0.6 if"))
+    script.chmod(0o755)
+    chain = bench.Bench()
+    chain.simulate("point", "test", chain.point("point"), {"vref": 0.6})
+    assert " klu" in (fake_signoff / "point.sp").read_text()
