@@ -187,26 +187,25 @@ the only drawn cell.
        takes 6.9 time constants to 0.1%.
      - A first-stage current boost on large inputs; release and loops budgeted.
      - rows settle and settle_enable at both temperature ends of every corner. State: not met. With
-       weak lvt diode clamps on the amplifiers' folding nodes (settling attempt 32) the startup
-       bench reads 150.6 and 154.2 us at tt, 188.3 and 187.1 us at ss_cold and 112.4 and 121.9 us
-       at ff_hot, at -40 and 125 C (188.1 us, no settling within the record, and 139.5 and 170.1 us
-       before), and settle_enable reads 71.9 to 159.4 us over the three corners, against 79.8 to
-       158.5 us before (``signoff sim signoff/bandgap.toml startup --corner tt`` and ``enable``,
-       each corner, schematic amplifiers and bias, extracted core). Without the clamps A1's pair
-       pulled its folding nodes into triode during start-up and starved its mirror for about 90 us.
-       What is left: A1's folding current stays below its tail until about 45 us at tt, -40 C while
-       fold_gate settles; the PTAT loop's phase crosses -180 degrees at 45 to 67 kHz, so its
-       crossover cannot reach the budget; and each Miller capacitor's start-up charge, about 3.9 pC
-       for A2 at tt, -40 C, passes through a first stage of at most about 132 nA (failure notes,
-       settling attempts 23 to 32).
+       A1's first stage scaled four times (offset attempt 16) the startup bench reads 121.7 and
+       140.7 us at tt, 137.3 and 144.4 us at ss_cold and 99.9 and 120.9 us at ff_hot, at -40 and
+       125 C, and the enable bench 69.4 to 105.5 us (clean CI run of commit 1588388), against
+       188.1 us or no settling within the record before. Weak lvt diode clamps on the amplifiers'
+       folding nodes (settling attempt 32) gave 95.8 to 124.6 us, but at ff_hot, 125 C they
+       conduct and raised A2 and A3's offset to 0.558 mV, so they were taken out. What is left:
+       A1's pair pulls its folding nodes into triode during start-up and starves its mirror while
+       fold_gate settles; the PTAT loop's phase crosses -180 degrees at 78 to 94 kHz, so its
+       crossover cannot reach the budget with its margin; and each Miller capacitor's start-up
+       charge, about 3.9 pC for A2 at tt, -40 C, passes through a first stage of at most about
+       132 nA (failure notes, settling attempts 23 to 32).
    * - DR15
      - serious
      - A boost whose describing-function gain exceeds a loop's gain margin makes a limit cycle that
        the ac bench cannot see.
      - Boost gain below each loop's gain margin; gain margins in the loop table.
      - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs 220
-       us and the enable record 210 us past the edge. State: the gain margins are 13.9 to 23.8 dB
-       over tt, ss_cold and ff_hot (table below). The boost (about 76 nA past 25 mV, at most 1.9
+       us and the enable record 210 us past the edge. State: the gain margins are 12.9 to 18.7 dB
+       over tt, ss_cold and ff_hot (table below, clean CI run of commit 1588388). The boost (about 76 nA past 25 mV, at most 1.9
        uS) stays below them. A boost of 600 nA made a limit cycle of 3.3 us period in the startup
        deck; 300 nA did not at tt, -40 C but breaks the rule (slew_boost). Attempt 23's
        folding-node clamps left the loop figures unchanged at tt (PTAT gain margin 21.0 to 23.8 dB,
@@ -278,10 +277,9 @@ the only drawn cell.
 Loop crossovers and R-node poles
 --------------------------------
 
-From the loops bench at tt (``signoff sim signoff/bandgap.toml loops --corner tt``, schematic
-amplifiers and bias with the extracted core), with the folding sources on their local diode. The
-R-node pole is the corner of the gate-to-node transfer in the voltage-injection run of each CTAT
-loop.
+From the loops bench of the clean CI run of commit 1588388 at tt (schematic amplifiers and bias
+with the extracted core, A1's first stage scaled four times). The R-node pole is the corner of the
+gate-to-node transfer in the voltage-injection run of each CTAT loop.
 
 .. list-table::
    :header-rows: 1
@@ -291,29 +289,28 @@ loop.
      - 27 C
      - 125 C
    * - PTAT (A1)
-     - 6.6 kHz, 74.0 deg
-     - 5.8 kHz, 75.3 deg
-     - 6.6 kHz, 73.5 deg
+     - 17.2 kHz, 64.4 deg
+     - 14.9 kHz, 66.2 deg
+     - 13.4 kHz, 66.8 deg
    * - first CTAT (A2, node r1)
-     - 34.1 kHz, 65.0 deg, 239 kHz
-     - 27.2 kHz, 67.3 deg, 234 kHz
-     - 20.6 kHz, 69.5 deg, 221 kHz
+     - 36.7 kHz, 68.5 deg, 238 kHz
+     - 29.1 kHz, 71.0 deg, 234 kHz
+     - 21.9 kHz, 73.1 deg, 221 kHz
    * - second CTAT (A3, node sense)
-     - 34.4 kHz, 55.8 deg, 138 kHz
-     - 27.8 kHz, 58.9 deg, 137 kHz
-     - 21.7 kHz, 61.9 deg, 130 kHz
+     - 36.9 kHz, 58.9 deg, 138 kHz
+     - 29.7 kHz, 62.2 deg, 137 kHz
+     - 23.0 kHz, 65.2 deg, 130 kHz
 
-Every R-node pole stays above twice its crossover at tt, ss_cold and ff_hot; the closest is the
-sense node at ff_hot, -40 C (171 kHz against 43.0 kHz). Over the three corners the PTAT loop
-crosses at 4.6 to 8.8 kHz and the CTAT loops at 17.0 to 43.0 kHz, so the PTAT loop stays below
-the 30 kHz of the loop budget. The lowest phase margin is 51.2 degrees (second CTAT loop, ff_hot,
+Every R-node pole stays above three times its crossover at tt, ss_cold and ff_hot; the closest is the sense
+node at ss_cold, -40 C (100 kHz against 29.4 kHz). Over the three corners the PTAT loop
+crosses at 11.2 to 21.5 kHz and the CTAT loops at 17.9 to 47.0 kHz, so the PTAT loop stays below
+the 30 kHz of the loop budget. The lowest phase margin is 54.7 degrees (second CTAT loop, ff_hot,
 -40 C).
 
 Gain margins
 ------------
 
-From the loops bench at each corner (``signoff sim signoff/bandgap.toml loops --corner tt``,
-``ss_cold``, ``ff_hot``), in dB, at -40, 27 and 125 C.
+From the loops bench of the same CI run at each corner, in dB, at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -323,21 +320,21 @@ From the loops bench at each corner (``signoff sim signoff/bandgap.toml loops --
      - ss_cold
      - ff_hot
    * - PTAT (A1)
-     - 21.0, 22.4, 22.5
-     - 22.4, 23.8, 23.7
-     - 19.5, 20.9, 21.2
+     - 15.4, 17.1, 18.4
+     - 16.1, 17.6, 18.7
+     - 14.6, 16.4, 17.8
    * - first CTAT (A2)
-     - 14.4, 16.2, 18.2
-     - 14.4, 16.2, 18.2
-     - 14.4, 16.2, 18.2
+     - 13.2, 15.0, 17.1
+     - 13.4, 15.2, 17.1
+     - 12.9, 14.9, 17.1
    * - second CTAT (A3)
-     - 14.3, 16.1, 17.9
-     - 14.6, 16.5, 18.2
-     - 13.9, 15.7, 17.6
+     - 13.5, 15.4, 17.1
+     - 14.1, 15.8, 17.5
+     - 12.9, 14.9, 16.8
 
-The CTAT loops have the least margin when cold, 13.9 dB (5.0 times) at the worst. Against about
-0.9 uS of first stage this bounds a boost's describing-function gain near 4.5 uS, so a 25 mV
-threshold allows about 180 nA. A boost of 600 nA past 25 mV made a limit cycle in the startup
+The CTAT loops have the least margin when cold, 12.9 dB (4.4 times) at the worst. Against about
+0.9 uS of first stage this bounds a boost's describing-function gain near 4.0 uS, so a 25 mV
+threshold allows about 160 nA. A boost of 600 nA past 25 mV made a limit cycle in the startup
 deck (failure notes).
 
 
