@@ -250,7 +250,8 @@ the only drawn cell.
        bench at tt went from 5 min 0 s to 1 min 18 s. With the degenerated core it took 600 s of
        CPU time per sample at tt with a nodeset on every net, about 240 s with the nonlinear
        nets alone, and 141 s with KLU and the 10 C grid; only the first operating point of a run
-       takes gmin stepping.
+       takes gmin stepping. The clean CI run of commit 90e84fc took 25 min 19 s and 2.76
+       CPU-hours on 8 cores: the wall time is met, the CPU time is not (run_time).
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.

@@ -828,8 +828,9 @@ The clean CI run of commit 1588388 then took 22 min 44 s and 2.38 CPU-hours on 8
 time is met and the CPU time is not. In that run KLU left the trim_high bench at ss_cold on false
 solutions at 60 and 70 C (VREF 0 and 1.085 V after gmin stepping), where the sparse solver
 converged on the same deck without gmin stepping. The trim bench now runs a deck again on the
-sparse solver whenever one of its VREF or VBE readings leaves its window, which the next clean run
-had to show.
+sparse solver whenever one of its VREF or VBE readings leaves its window. In the clean CI run of
+commit 90e84fc that happened once, to the same trim_high deck, and every row read as in the run
+before; that run took 25 min 19 s and 2.76 CPU-hours.
 
 0.6086 V there against 0.6026 V at 1.98 V, because the macro had not settled. The cause is the slow
 start-up of row settle; the row is listed as unmet until the start-up is mended.

@@ -47,9 +47,9 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 ## Results
 
 "CI" below is the `signoff run signoff/bandgap.toml` of `.ci/run` on a clean clone of commit
-1588388, with an empty HOME. Every bench in it simulates the extracted bandgap_core with the other
-cells as schematics. The rows marked "signoff sim" come from `signoff sim signoff/bandgap.toml
-BENCH --corner C` runs of the same design.
+90e84fc, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
+pending list. Every bench in it simulates the extracted bandgap_core with the other cells as
+schematics. The clean run of the commit before, 1588388, gave the same figures.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
@@ -83,13 +83,14 @@ CI run of commit aca0bf7) measured the slow start-up instead. The full list of w
 `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
-That CI run took 22 min 44 s of wall time and 2.38 CPU-hours of user and system time
-(`/usr/bin/time -v`, 8 cores), against the aim of 30 minutes and 2 CPU-hours, and ended SIGNOFF
-FAIL, because the trim_high bench at ss_cold lost its sweep to a false solution at 60 and 70 C
-under the KLU solver, so the headroom rows at code 63 gave no value (every other failed row is
-on the pending list). The next commit runs such a deck again on the sparse solver. The CPU time
-stays open (run_time in `signoff/pending`): half of it is the trim bench's 30 samples, whose
-every sweep point is a cold operating point under the kit's compatibility mode.
+The run of commit 90e84fc took 25 min 19 s of wall time and 2.76 CPU-hours of user and system
+time (`/usr/bin/time -v`, 8 cores), and that of commit 1588388 22 min 44 s and 2.38 CPU-hours,
+against the aim of 30 minutes and 2 CPU-hours. The wall time is met and the CPU time is not
+(run_time in `signoff/pending`): half of it is the trim bench's 30 samples, whose every sweep
+point is a cold operating point under the kit's compatibility mode. The run of 1588388 ended
+SIGNOFF FAIL, because the trim_high bench at ss_cold lost its sweep to a false solution at 60 and
+70 C under the KLU solver; commit 90e84fc runs such a deck again on the sparse solver, which it
+did once in its own run.
 
 ## Building and checking
 
