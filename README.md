@@ -79,7 +79,9 @@ schematics. The clean run of the commit before, 1588388, gave the same figures.
 
 Medians are given for tt, ss_cold and ff_hot in that order, over 10 samples each. Row line is now
 read from a dc sweep of the supply; the transient reading of earlier runs (6.0 mV at ss_cold in the
-CI run of commit aca0bf7) measured the slow start-up instead. The full list of what is open is
+CI run of commit aca0bf7) measured the slow start-up instead. At the crossing of ss with low
+resistors and capacitors, -40 C, the second CTAT loop keeps 49.05 degrees against 50 with the
+scaled amplifier (crossing_pm_ctat2 in the pending list). The full list of what is open is
 `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
