@@ -178,8 +178,7 @@ class Bench:
         if not path.is_file():
             return False
         _, vref, _, vbe = read_table(path, 4)
-        return any(not low <= value <= high for values, (low, high) in ((vref, VREF_RANGE), (vbe, VBE_RANGE))
-                   for value in values)
+        return outside(vref, vbe) is not None
 
     def run_deck(self, name, title, commands, state, options):
         deck = self.write_deck(name, title, commands, state, options)
@@ -198,9 +197,9 @@ class Bench:
         temps, vref, _, vbe = read_table(self.folder / f"{name}.txt", 4)
         if len(temps) != points:
             raise BenchError(f"{name}.txt: {len(temps)} points, expected {points}")
-        for label, values, (low, high) in (("VREF", vref, VREF_RANGE), ("VBE", vbe, VBE_RANGE)):
-            if values.min() < low or values.max() > high:
-                raise BenchError(f"{name}.txt: {label} leaves {low} to {high} V, so the core is off")
+        window = outside(vref, vbe)
+        if window:
+            raise BenchError(f"{name}.txt: {window}, so the core is off")
         return temps, vref, vbe
 
     def reading(self, name):
@@ -211,6 +210,14 @@ class Bench:
         temps, vref, _ = self.read(sweep, SWEEP_POINTS)
         reference, _ = self.reading(point)
         return box_drift_ppm(list(temps) + [27.0], list(vref) + [reference]), reference
+
+
+def outside(vref, vbe):
+    """The first window that the readings leave, or None."""
+    for label, values, (low, high) in (("VREF", vref, VREF_RANGE), ("VBE", vbe, VBE_RANGE)):
+        if min(values) < low or max(values) > high:
+            return f"{label} leaves {low} to {high} V"
+    return None
 
 
 def readings(commands):

@@ -9,7 +9,48 @@ sys.path.insert(0, str(ROOT))
 from benches import sweep
 from benches.measure import MeasureError
 
-CASES = ROOT / "tests" / "cases"
+# an ascii rawfile of ngspice, two points and six variables, written here by hand
+RAW_STATE = """Title: two points
+Date: none
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	temp-sweep	temp-sweep
+	1	v(vref)	voltage
+	2	v(xdut.xcore.ve0)	voltage
+	3	v(m.xdut.xa1.xm1.msky130_fd_pr__nfet_01v8#body)	voltage
+	4	v(xdut.xcore.xr0[5].rb)	voltage
+	5	i(vvdd)	current
+Values:
+ 0	3.000000000000000e+01
+	6.000000000000000e-01
+	7.000000000000000e-01
+	1.000000000000000e-02
+	6.500000000000000e-01
+	-2.000000000000000e-05
+
+ 1	3.500000000000000e+01
+	6.010000000000000e-01
+	6.900000000000000e-01
+	2.000000000000000e-02
+	6.400000000000000e-01
+	-2.100000000000000e-05
+
+"""
+RAW_STATES = {
+    "raw_state.raw": RAW_STATE,
+    "raw_state_short.raw": RAW_STATE.replace("\t-2.100000000000000e-05\n\n", ""),
+    "raw_state_garbled.raw": "Title: not a rawfile\nv(vref) = 0.6\n",
+}
+
+
+@pytest.fixture
+def cases(tmp_path):
+    for name, text in RAW_STATES.items():
+        (tmp_path / name).write_text(text)
+    return tmp_path
 
 
 # segments
@@ -52,19 +93,19 @@ def test_commands_split_a_group_where_its_step_changes():
 
 # read_state
 
-def test_state_is_the_last_point():
-    assert sweep.read_state(CASES / "raw_state.raw", 2) == {"vref": 0.601, "xdut.xcore.ve0": 0.69}
+def test_state_is_the_last_point(cases):
+    assert sweep.read_state(cases / "raw_state.raw", 2) == {"vref": 0.601, "xdut.xcore.ve0": 0.69}
 
 
-def test_state_leaves_out_deeper_nets():
-    assert sweep.read_state(CASES / "raw_state.raw", 0) == {"vref": 0.601}
-    assert "xdut.xcore.xr0[5].rb" in sweep.read_state(CASES / "raw_state.raw", 3)
+def test_state_leaves_out_deeper_nets(cases):
+    assert sweep.read_state(cases / "raw_state.raw", 0) == {"vref": 0.601}
+    assert "xdut.xcore.xr0[5].rb" in sweep.read_state(cases / "raw_state.raw", 3)
 
 
 @pytest.mark.parametrize("name", ["raw_state_short.raw", "raw_state_garbled.raw", "raw_state_absent.raw"])
-def test_state_rejects(name):
+def test_state_rejects(cases, name):
     with pytest.raises(MeasureError, match=name):
-        sweep.read_state(CASES / name, 2)
+        sweep.read_state(cases / name, 2)
 
 
 def test_nodesets():
@@ -135,7 +176,7 @@ def fake_simulate(decks):
                 Path(words[1]).write_text("".join(f" {t}  0.6 \n" for t in group))
             elif words[0] == "write":
                 Path(words[1]).write_text(
-                    (CASES / "raw_state.raw").read_text().replace("6.010000000000000e-01", f"{group[-1] / 1000 + 0.6:.15e}"))
+                    RAW_STATE.replace("6.010000000000000e-01", f"{group[-1] / 1000 + 0.6:.15e}"))
     return simulate
 
 

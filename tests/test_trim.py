@@ -253,3 +253,10 @@ def test_good_solution_stays_on_klu(fake_signoff):
     chain = bench.Bench()
     chain.simulate("point", "test", chain.point("point"), {"vref": 0.6})
     assert " klu" in (fake_signoff / "point.sp").read_text()
+
+
+def test_outside_names_the_window_left():
+    assert bench.outside([0.6, 0.601], [0.67, 0.68]) is None
+    assert bench.outside([0.6, 0.0], [0.67, 0.68]) == "VREF leaves 0.3 to 0.9 V"
+    assert bench.outside([0.6, 1.085], [0.67, 0.68]) == "VREF leaves 0.3 to 0.9 V"
+    assert bench.outside([0.6, 0.601], [0.2, 0.68]) == "VBE leaves 0.3 to 1.0 V"
