@@ -126,7 +126,7 @@ process and passive pair give the same figures there.
 A1's first stage was scaled four times and every amplifier's cascodes widened after this run (offset
 attempts 11 to 16 in the failure notes). Of the crossing benches only the loops bench at
 ss_cold_low_rc was run again with that amplifier (``signoff sim benches/crossings.toml loops
---corner ss_cold_low_rc``, commit 32de82c). The second CTAT loop there keeps 49.05 degrees at
+--corner ss_cold_low_rc``, commit 32de82c, schematic amplifiers and bias, extracted core). The second CTAT loop there keeps 49.05 degrees at
 -40 C against the row's 50 (59.95 degrees at 125 C), so the row misses at this crossing. It is
 listed in the pending list as crossing_pm_ctat2 and has not been mended yet; pm_ptat reads 58.05 and
 pm_ctat1 63.23 degrees there.

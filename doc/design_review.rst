@@ -250,7 +250,7 @@ the only drawn cell.
        bench at tt went from 5 min 0 s to 1 min 18 s. With the degenerated core it took 600 s of
        CPU time per sample at tt with a nodeset on every net, about 240 s with the nonlinear
        nets alone, and 141 s with KLU and the 10 C grid; only the first operating point of a run
-       takes gmin stepping. The clean CI run of commit 90e84fc took 25 min 19 s and 2.76
+       takes gmin stepping. The clean CI run of commit 17dd7aa took 26 min 21 s and 2.79
        CPU-hours on 8 cores: the wall time is met, the CPU time is not (run_time).
    * - DR20
      - minor

@@ -792,7 +792,7 @@ reads VREF at 1.62 V from 190 to 200 us after the supply ramp, and at ss_cold, -
 figure, and the slow start-up is already judged by row settle, so the bench now sweeps the supply
 at dc (1.62, 1.80 and 1.98 V) and fails when VREF is below 0.5 V anywhere on the sweep. It reads
 0.47 mV at tt and 0.26 mV at ss_cold and ff_hot (``signoff sim signoff/bandgap.toml line --corner
-C``). A 20 mV step was tried first, but every point of a supply sweep starts cold under hsa and
+C``, schematic amplifiers and bias, extracted core). A 20 mV step was tried first, but every point of a supply sweep starts cold under hsa and
 took about 11 s of gmin stepping, so the sweep has three points.
 
 CI over its time after the sweep repairs

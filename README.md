@@ -85,8 +85,10 @@ scaled amplifier (crossing_pm_ctat2 in the pending list). The full list of what 
 `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
 `doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
 
-The run of commit 90e84fc took 25 min 19 s of wall time and 2.76 CPU-hours of user and system
-time (`/usr/bin/time -v`, 8 cores), and that of commit 1588388 22 min 44 s and 2.38 CPU-hours,
+The last clean run, of commit 17dd7aa (tests and docs changed since 90e84fc), also ended SIGNOFF
+OPEN (exit 0) and took 26 min 21 s of wall time and 2.79 CPU-hours of user and system time
+(`/usr/bin/time -v`, 8 cores). That of commit 90e84fc took 25 min 19 s and 2.76 CPU-hours, and
+that of commit 1588388 22 min 44 s and 2.38 CPU-hours,
 against the aim of 30 minutes and 2 CPU-hours. The wall time is met and the CPU time is not
 (run_time in `signoff/pending`): half of it is the trim bench's 30 samples, whose every sweep
 point is a cold operating point under the kit's compatibility mode. The run of 1588388 ended
