@@ -4,15 +4,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import sweep as chain
 from benches.measure import (MeasureError, bow_drift_ppm, box_drift_ppm, log_slope_ppm, read_table,
                              vbe_exponent)
-from benches.trim import FAILED, SWEEP_POINTS, BenchError, Sweep, alter_lines, code_lines
+from benches.trim import FAILED, SWEEP_POINTS, BenchError, alter_lines, code_lines
 from model import trim as procedure
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=42"
@@ -55,7 +53,6 @@ VARIANTS = {
     "mos": ".param " + " ".join(f"{switch}=0" for switch in NOT_MOS),
 }
 
-
 class Core:
     def __init__(self):
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -95,34 +92,22 @@ class Core:
         if result.returncode != 0 or FAILED.search(text):
             raise BenchError(f"{deck.name} failed, see {log}")
 
-    # under ngbehavior=hsa each point of a dc sweep starts cold, so a sweep runs
-    # as a chain of short decks, each started from the last solution (benches/sweep.py)
     def run(self, name, variant, commands):
-        main, sweeps, alters = [], [], []
-        for command in commands:
-            if isinstance(command, Sweep):
-                main.append(f"write {command.name}_start.raw")
-                sweeps.append((command.name, list(alters)))
-            else:
-                main.append(command)
-                if command.startswith("alter "):
-                    alters.append(command)
+        self.simulate(name, name, commands + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd),
+                      variant)
+        self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
 
+    # under ngbehavior=hsa each point of a dc sweep starts cold, so a sweep runs
+    # as a chain of short decks, each started from the solutions before it (benches/sweep.py)
+    def sweep(self, name, variant, codes):
         def simulate(part, title, lines, state):
             self.simulate(part, title, lines, state, variant)
 
-        simulate(name, name, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
-        self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
-        if sweeps:
-            start = chain.read_state(self.folder / f"{sweeps[0][0]}_start.raw", DEPTH)
-            chain.run_many([(self.folder / sweep, codes) for sweep, codes in sweeps], name, start,
-                           simulate, PROBES, DEPTH, self.vdd)
+        chain.run_many([(self.folder / name, codes)], name, self.state, simulate, PROBES, DEPTH, self.vdd)
+        return self.read(name, SWEEP_POINTS)
 
     def point(self, name):
         return ["dc temp 27 27 1", f"wrdata {self.folder / name}.txt {PROBES}"]
-
-    def sweep(self, name):
-        return [Sweep(name)]
 
     def read(self, name, points):
         columns = read_table(self.folder / f"{name}.txt", 8)
@@ -136,22 +121,14 @@ class Core:
         columns = self.read(name, 1)
         return [float(column[0]) for column in columns]
 
-    def merged(self, point, sweep):
-        """the sweep with the 27 C point merged in"""
-        both = [np.concatenate([a, b]) for a, b in zip(self.read(sweep, SWEEP_POINTS), self.read(point, 1))]
-        order = np.argsort(both[0])
-        return [column[order] for column in both]
-
-
 def design_values(core):
     """the procedure's design values, fitted by model/fit_trim.py's rule to this core at
     mid-scale codes with mismatch off, so that no amplifier offset of the macro enters"""
     from model import fit_trim
 
-    core.run("nominal", "nominal", core.point("nominal_27c") + core.sweep("nominal")
-             + alter_lines(procedure.NOMINAL_CODE + 1, procedure.NOMINAL_CODE, core.vdd)
-             + core.point("nominal_step_27c"))
-    temps, vref, ve1, ve2, *_ = core.merged("nominal_27c", "nominal")
+    nominal = procedure.NOMINAL_CODE
+    core.run("nominal", "nominal", alter_lines(nominal + 1, nominal, core.vdd) + core.point("nominal_step_27c"))
+    temps, vref, ve1, ve2, *_ = core.sweep("nominal", "nominal", alter_lines(nominal, nominal, core.vdd))
     step = core.reading("nominal_step_27c")[1]
     middle = list(temps).index(27.0)
     dvbe_dt = (ve1[middle + 1] - ve1[middle - 1]) / (temps[middle + 1] - temps[middle - 1])
@@ -159,7 +136,6 @@ def design_values(core):
     values = fit_trim.design_values(vref[middle], ve1[middle], ve2[middle], step, dvbe_dt,
                                     *fit_trim.tap_tables(), offset)
     return values, bow_drift_ppm(temps, vref), offset
-
 
 def trimmed(core, variant, values):
     """one insertion at 27 C: read VREF and VBE, choose SLOPE, read again, choose MAG, then sweep"""
@@ -171,12 +147,8 @@ def trimmed(core, variant, values):
     core.run(f"{variant}_run2", variant, alter_lines(slope, nominal, core.vdd) + core.point(f"{variant}_run2_27c"))
     mag = procedure.mag_code(core.reading(f"{variant}_run2_27c")[1], values)
 
-    core.run(f"{variant}_run3", variant, alter_lines(slope, mag, core.vdd)
-             + core.point(f"{variant}_run3_27c") + core.sweep(f"{variant}_run3"))
-    columns = core.merged(f"{variant}_run3_27c", f"{variant}_run3")
+    columns = core.sweep(f"{variant}_run3", variant, alter_lines(slope, mag, core.vdd))
     return columns, slope, mag, vref
-
-
 
 def main():
     core = Core()
@@ -202,7 +174,6 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
 
 if __name__ == "__main__":
     try:

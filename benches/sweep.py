@@ -5,9 +5,13 @@ from benches.measure import MeasureError
 
 FIRST, LAST, STEP = -40, 125, 10
 START = 27
-# a solution is a close enough start for points up to 25 C away; further off, gmin stepping
-# takes over and can land on a false solution (trim_high bench at ss_cold, 65 C and up)
-REACH = {-1: 25, 1: 25}
+# The first group on each side starts from a solution at START and reaches 25 C from it. Each
+# later group spans at most 40 C and starts from the straight line through the last two
+# solved points, taken to its middle, so no point starts more than 20 C from its nodesets.
+# Further off, gmin stepping takes over and can land on a false solution (trim_high bench at
+# ss_cold, 65 C and up, when a solution 40 C away was the start).
+REACH = 25
+SPAN = 40
 # Newton stops up to 0.5 mV short of the loops' solution at the default 1e-3. KLU gives the
 # same solutions as the sparse solver to within 10 nV in half the time, but a deck that it leaves
 # on a false solution is run again with the sparse solver.
@@ -20,22 +24,37 @@ RAIL = 1e-3
 # Every point of a sweep is a cold solution under hsa, so the grid is 10 C. Over the 120 sweeps of a
 # CI run, a 5 C grid read at most 0.12 ppm/C more drift than this one.
 def temperatures():
-    return list(range(FIRST, LAST, STEP)) + [LAST]
+    return sorted(set(range(FIRST, LAST, STEP)) | {LAST, START})
 
 
 def segments():
-    """The sweep points below and above START, in groups that each start from the last point of the one before."""
+    """The sweep points from START down and up, in groups that each start from the solutions before them."""
     directions = []
     for sign in (-1, 1):
-        points = sorted((t for t in temperatures() if (t - START) * sign > 0), key=lambda t: abs(t - START))
-        groups, seed = [[]], START
-        for point in points:
-            if abs(point - seed) > REACH[sign]:
-                seed = groups[-1][-1]
+        points = sorted((t for t in temperatures() if (t - START) * sign > 0 or (sign < 0 and t == START)),
+                        key=lambda t: abs(t - START))
+        groups = [[t for t in points if abs(t - START) <= REACH]]
+        for point in points[len(groups[0]):]:
+            if len(groups) == 1 or abs(point - groups[-1][0]) > SPAN:
                 groups.append([])
             groups[-1].append(point)
         directions.append(groups)
     return directions
+
+
+def middle(group):
+    return (group[0] + group[-1]) / 2
+
+
+def extrapolate(points, temperature):
+    """The state on the straight line through the last two (temperature, state) points."""
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} solved points, two are needed to extrapolate")
+    (first, early), (last, late) = points[-2], points[-1]
+    if first == last:
+        raise MeasureError(f"both solved points are at {last} C")
+    scale = (temperature - last) / (last - first)
+    return {net: value + (value - early[net]) * scale for net, value in late.items() if net in early}
 
 
 def runs(group):
@@ -49,22 +68,24 @@ def runs(group):
     return parts
 
 
-def commands(group, stem, probes, state):
-    """Lines of one group, a table for each run and the state of its last point."""
-    lines, tables = [], []
+def commands(group, stem, probes):
+    """Lines of one group, and for each run of it the table of its points and the rawfile of its states."""
+    lines, tables, states = [], [], []
     for part in runs(group):
         step = part[1] - part[0] if len(part) > 1 else STEP
         table = stem.with_name(f"{stem.name}_from{part[0]}.txt")
-        lines += [f"dc temp {part[0]} {part[-1]} {step}", f"wrdata {table} {probes}"]
+        state = stem.with_name(f"{stem.name}_from{part[0]}.raw")
+        lines += [f"dc temp {part[0]} {part[-1]} {step}", f"wrdata {table} {probes}", f"write {state}"]
         tables.append(table)
-    return lines + [f"write {state}"], tables
+        states.append(state)
+    return lines, tables, states
 
 
 def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
     """Several sweeps, each a path and the alter lines that set its codes, through one chain of decks.
 
-    Every deck runs its segment for each sweep in turn, so the circuit is read once per
-    segment; the next deck starts from the state of the first sweep, without the nets at a
+    Every deck runs its group for each sweep in turn, so the circuit is read once per
+    group. Each deck starts from the states of the first sweep, without the nets at a
     rail of supply when one is given, because the other sweeps' codes differ.
     """
     sweeps = [(Path(path), list(prefix)) for path, prefix in sweeps]
@@ -74,34 +95,34 @@ def run_many(sweeps, title, start, simulate, probes, depth, supply=None):
 
     def deck(groups, state):
         lead = sweeps[0][0]
-        lines, ends = [], []
+        lines, solved = [], []
         for path, prefix in sweeps:
             lines += prefix
             for group in groups:
-                end = path.with_name(f"{path.name}_from{group[0]}.raw")
-                group_lines, group_tables = commands(group, path, probes, end)
+                group_lines, group_tables, group_states = commands(group, path, probes)
                 lines += group_lines
                 tables[path] += group_tables
                 if path == lead:
-                    ends.append(end)
+                    solved.append(group_states)
         span = ", ".join(f"{group[0]} to {group[-1]} C" for group in groups)
         if supply is not None:
             state = analog(state, supply)
         simulate(f"{lead.name}_from{groups[0][0]}", f"{title}, {span}", lines, state)
-        return [read_state(end, depth) for end in ends]
+        return [[point for raw in raws for point in read_states(raw, depth)] for raws in solved]
 
-    # the first group of each direction starts from START, so they share a deck
+    # the first group of each direction starts from the start, so they share a deck
     directions = segments()
     ends = deck([groups[0] for groups in directions], start)
-    for groups, state in zip(directions, ends):
+    for groups, points in zip(directions, ends):
         for group in groups[1:]:
-            state = deck([group], state)[0]
+            points = deck([group], extrapolate(points, middle(group)))[0]
     for path, _ in sweeps:
         merge(tables[path], path.with_suffix(".txt"))
 
 
-def read_state(path, depth):
-    """Net voltages at the last point of an ascii rawfile, leaving out nodes inside kit devices."""
+def read_states(path, depth):
+    """Each point of an ascii rawfile as its sweep temperature, or None, and its net voltages,
+    leaving out nodes inside kit devices."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -115,14 +136,24 @@ def read_state(path, depth):
         raise MeasureError(f"{path}: not an ascii rawfile") from None
     if not values or len(values) % count:
         raise MeasureError(f"{path}: {len(values)} values for {count} variables")
-    state = {}
-    for name, value in zip(names, values[-count:]):
+    nets = {}
+    for index, name in enumerate(names):
         net = re.fullmatch(r"v\(([^()#]+)\)", name)
         if net and net.group(1).count(".") <= depth:
-            state[net.group(1)] = value
-    if not state:
+            nets[net.group(1)] = index
+    if not nets:
         raise MeasureError(f"{path}: no net voltages")
-    return state
+    sweep = names.index("temp-sweep") if "temp-sweep" in names else None
+    points = []
+    for first in range(0, len(values), count):
+        row = values[first:first + count]
+        points.append((None if sweep is None else row[sweep], {net: row[index] for net, index in nets.items()}))
+    return points
+
+
+def read_state(path, depth):
+    """Net voltages at the last point of an ascii rawfile."""
+    return read_states(path, depth)[-1][1]
 
 
 # Under hsa every nodeset costs time in every Newton iteration until the point converges

@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,11 +47,6 @@ def guess(vdd):
 
 class BenchError(RuntimeError):
     pass
-
-
-class Sweep:
-    def __init__(self, name):
-        self.name = name
 
 
 def net(port):
@@ -129,15 +125,10 @@ class Bench:
         path = self.folder / f"{name}.txt"
         return [f"dc temp {temp} {temp} 1", f"wrdata {path} v(vref) v(vbe)"]
 
-    def sweep(self, name):
-        return [Sweep(name)]
-
-    # under ngbehavior=hsa each point of a dc sweep starts from nothing, not
-    # from the point before, so a sweep runs as a chain of short decks, each
-    # started through .nodeset from the last solution of the one before
     # Every operating point under hsa starts cold from the nodesets, and from the guess alone
     # it can land on a state with the loops railed (VREF near 0 at ss_cold). The first state
     # then comes from a power-up transient at mid-scale codes, as the macro starts on a chip.
+    # The guess costs gmin stepping, so it is solved once, in a deck of its own.
     def start(self):
         self.simulate("start", "start from the guess", ["op", "write start_end.raw"], guess(self.vdd))
         state = chain.read_state(self.folder / "start_end.raw", DEPTH)
@@ -152,21 +143,14 @@ class Bench:
     def run(self, name, title, commands):
         if not self.state:
             self.start()
-        main, sweeps, alters = [], [], []
-        for command in commands:
-            if isinstance(command, Sweep):
-                main.append(f"write {command.name}_start.raw")
-                sweeps.append((command.name, list(alters)))
-            else:
-                main.append(command)
-                if command.startswith("alter "):
-                    alters.append(command)
-        self.simulate(name, title, main + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
+        self.simulate(name, title, commands + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd))
         self.state = chain.read_state(self.folder / f"{name}_end.raw", DEPTH)
-        if sweeps:
-            start = chain.read_state(self.folder / f"{sweeps[0][0]}_start.raw", DEPTH)
-            chain.run_many([(self.folder / sweep, codes) for sweep, codes in sweeps], title, start,
-                           self.simulate, "v(vref) v(vbe)", DEPTH, self.vdd)
+
+    # under ngbehavior=hsa each point of a dc sweep starts from nothing, not
+    # from the point before, so the sweeps run as a chain of short decks (benches/sweep.py)
+    def sweeps(self, title, sweeps):
+        chain.run_many([(self.folder / name, codes) for name, codes in sweeps], title, self.state,
+                       self.simulate, "v(vref) v(vbe)", DEPTH, self.vdd)
 
     def simulate(self, name, title, commands, state):
         self.run_deck(name, title, commands, state, chain.OPTIONS)
@@ -206,10 +190,10 @@ class Bench:
         _, vref, vbe = self.read(name, 1)
         return float(vref[0]), float(vbe[0])
 
-    def drift(self, point, sweep):
+    def drift(self, sweep):
+        """box drift of a sweep, and its VREF at 27 C"""
         temps, vref, _ = self.read(sweep, SWEEP_POINTS)
-        reference, _ = self.reading(point)
-        return box_drift_ppm(list(temps) + [27.0], list(vref) + [reference]), reference
+        return box_drift_ppm(temps, vref), float(vref[list(temps).index(chain.START)])
 
 
 def outside(vref, vbe):
@@ -261,20 +245,20 @@ def trim(bench, values):
         reading, _ = bench.reading(f"run2{suffix}_slope_27c")
         codes[suffix] = (slopes[suffix], procedure.mag_code(reading, values))
 
-    # run 3, temperature sweeps, one for each distinct pair of codes
-    commands = bench.point("run3_untrimmed_27c") + bench.sweep("run3_untrimmed")
-    swept = {}
+    # temperature sweeps, one for each distinct pair of codes
+    sweeps, owners = [("untrimmed", alter_lines(nominal, nominal, bench.vdd))], {}
     for suffix, pair in codes.items():
-        if pair not in swept.values():
-            commands += (alter_lines(*pair, bench.vdd) + bench.point(f"run3_trimmed{suffix}_27c")
-                         + bench.sweep(f"run3_trimmed{suffix}"))
-            swept[suffix] = pair
-    bench.run("run3", "run 3, sweeps untrimmed and trimmed", commands)
-    drift_untrimmed, _ = bench.drift("run3_untrimmed_27c", "run3_untrimmed")
+        if pair not in owners.values():
+            sweeps.append((f"trimmed{suffix}", alter_lines(*pair, bench.vdd)))
+            owners[suffix] = pair
+    bench.sweeps("sweeps untrimmed and trimmed", sweeps)
+    drift_untrimmed, _ = bench.drift("untrimmed")
     drifts = {}
     for suffix, pair in codes.items():
-        owner = next(name for name, swept_pair in swept.items() if swept_pair == pair)
-        drifts[suffix] = bench.drift(f"run3_trimmed{owner}_27c", f"run3_trimmed{owner}")
+        owner = next(name for name, swept in owners.items() if swept == pair)
+        drifts[suffix] = bench.drift(f"trimmed{owner}")
+        if owner != suffix:
+            shutil.copyfile(bench.folder / f"trimmed{owner}.txt", bench.folder / f"trimmed{suffix}.txt")
     drift, vref_27c = drifts[""]
     slope, mag = codes[""]
 
@@ -298,10 +282,10 @@ def trim(bench, values):
 
 
 def forced(bench, slope, mag):
-    bench.run("forced", f"codes {slope} and {mag}, sweep",
-              alter_lines(slope, mag, bench.vdd) + bench.point("forced_27c") + bench.sweep("forced")
-              + headroom_lines(bench))
-    drift, vref_27c = bench.drift("forced_27c", "forced")
+    codes = alter_lines(slope, mag, bench.vdd)
+    bench.run("forced", f"codes {slope} and {mag}, headroom", codes + headroom_lines(bench))
+    bench.sweeps(f"codes {slope} and {mag}, sweep", [("forced", codes)])
+    drift, vref_27c = bench.drift("forced")
     return {"vref_27c": vref_27c, "drift_ppm": drift} | headroom(bench)
 
 

@@ -57,44 +57,66 @@ def cases(tmp_path):
 
 def test_segments_cover_the_sweep_once():
     points = [t for groups in sweep.segments() for group in groups for t in group]
-    assert sorted(points + [27]) == sorted(sweep.temperatures() + [27])
-    assert len(points) == len(set(points)) == 18
+    assert sorted(points) == sweep.temperatures()
+    assert len(points) == len(set(points)) == 19
 
 
 def test_segments_start_at_27_and_stay_within_reach():
     down, up = sweep.segments()
-    assert down[0] == [20, 10]
+    assert down[0] == [27, 20, 10]
     assert up[0] == [30, 40, 50]
-    assert down[-1][-1] == -40
-    for sign, groups in ((-1, down), (1, up)):
-        seed = sweep.START
-        for group in groups:
-            assert max(abs(t - seed) for t in group) <= sweep.REACH[sign]
-            seed = group[-1]
+    assert down[1] == [0, -10, -20, -30, -40]
+    assert up[1:] == [[60, 70, 80, 90, 100], [110, 120, 125]]
+    for groups in (down, up):
+        assert max(abs(t - sweep.START) for t in groups[0]) <= sweep.REACH
+        for group in groups[1:]:
+            assert max(abs(t - sweep.middle(group)) for t in group) <= sweep.SPAN / 2
+
+
+def test_extrapolate_known_line():
+    points = [(20, {"a": 0.70, "b": 1.0, "c": 5.0}), (10, {"a": 0.72, "b": 1.0})]
+    state = sweep.extrapolate(points, -20)
+    assert state == {"a": pytest.approx(0.78), "b": pytest.approx(1.0)}
+    state = sweep.extrapolate(points[::-1], 30)
+    assert state["a"] == pytest.approx(0.68)
+
+
+@pytest.mark.parametrize("points", [[(10, {"a": 0.7})], [(10, {"a": 0.7}), (10, {"a": 0.8})]])
+def test_extrapolate_rejects(points):
+    with pytest.raises(MeasureError):
+        sweep.extrapolate(points, 0)
 
 
 def test_grid_ends_on_both_limits():
     assert sweep.temperatures()[:2] == [-40, -30]
     assert sweep.temperatures()[-3:] == [110, 120, 125]
+    assert sweep.START in sweep.temperatures()
 
 
 def test_commands_step_follows_the_group():
-    assert sweep.commands([20, 10, 0], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp 20 0 -10"
-    assert sweep.commands([30, 40], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp 30 40 10"
-    assert sweep.commands([-40], Path("a"), "v(vref)", "a.raw")[0][0] == "dc temp -40 -40 10"
+    assert sweep.commands([20, 10, 0], Path("a"), "v(vref)")[0][0] == "dc temp 20 0 -10"
+    assert sweep.commands([30, 40], Path("a"), "v(vref)")[0][0] == "dc temp 30 40 10"
+    assert sweep.commands([-40], Path("a"), "v(vref)")[0][0] == "dc temp -40 -40 10"
 
 
 def test_commands_split_a_group_where_its_step_changes():
-    lines, tables = sweep.commands([110, 120, 125], Path("sweep"), "v(vref)", "sweep_from110.raw")
-    assert lines == ["dc temp 110 120 10", "wrdata sweep_from110.txt v(vref)",
-                     "dc temp 125 125 10", "wrdata sweep_from125.txt v(vref)", "write sweep_from110.raw"]
+    lines, tables, states = sweep.commands([110, 120, 125], Path("sweep"), "v(vref)")
+    assert lines == ["dc temp 110 120 10", "wrdata sweep_from110.txt v(vref)", "write sweep_from110.raw",
+                     "dc temp 125 125 10", "wrdata sweep_from125.txt v(vref)", "write sweep_from125.raw"]
     assert tables == [Path("sweep_from110.txt"), Path("sweep_from125.txt")]
+    assert states == [Path("sweep_from110.raw"), Path("sweep_from125.raw")]
+    assert sweep.commands([27, 20, 10], Path("a"), "v(vref)")[0][::3] == ["dc temp 27 20 -7", "dc temp 10 10 10"]
 
 
 # read_state
 
 def test_state_is_the_last_point(cases):
     assert sweep.read_state(cases / "raw_state.raw", 2) == {"vref": 0.601, "xdut.xcore.ve0": 0.69}
+
+
+def test_states_of_every_point_with_their_temperature(cases):
+    points = sweep.read_states(cases / "raw_state.raw", 2)
+    assert points == [(30.0, {"vref": 0.6, "xdut.xcore.ve0": 0.7}), (35.0, {"vref": 0.601, "xdut.xcore.ve0": 0.69})]
 
 
 def test_state_leaves_out_deeper_nets(cases):
@@ -163,7 +185,8 @@ def test_merge_rejects_a_missing_table(tmp_path):
 # chains of several sweeps
 
 def fake_simulate(decks):
-    """Writes what each dc command asks for: the temperature and a value per point, and a state."""
+    """Writes what each dc command asks for: the temperature and a value per point, and the states,
+    whose VREF is 0.6 V plus a millivolt per degree."""
     def simulate(name, title, lines, state):
         decks.append((name, list(lines), dict(state)))
         group = None
@@ -172,11 +195,15 @@ def fake_simulate(decks):
             if words[:2] == ["dc", "temp"]:
                 first, last, step = (int(float(word)) for word in words[2:5])
                 group = list(range(first, last + (1 if step > 0 else -1), step))
+                if group[-1] != last:
+                    group.append(last)
             elif words[0] == "wrdata":
                 Path(words[1]).write_text("".join(f" {t}  0.6 \n" for t in group))
             elif words[0] == "write":
-                Path(words[1]).write_text(
-                    RAW_STATE.replace("6.010000000000000e-01", f"{group[-1] / 1000 + 0.6:.15e}"))
+                header = RAW_STATE[:RAW_STATE.index("Values:")].replace("No. Points: 2", f"No. Points: {len(group)}")
+                rows = "".join(f" {index}\t{t:.15e}\n\t{t / 1000 + 0.6:.15e}\n\t0.7\n\t0.01\n\t0.65\n\t-2e-05\n\n"
+                               for index, t in enumerate(group))
+                Path(words[1]).write_text(header + "Values:\n" + rows)
     return simulate
 
 
@@ -198,10 +225,12 @@ def test_run_many_starts_each_deck_from_the_first_sweep_without_its_logic(tmp_pa
     sweeps = [(tmp_path / "trimmed", []), (tmp_path / "untrimmed", [])]
     sweep.run_many(sweeps, "test", {"vref": 0.6, "slope5": 1.8}, fake_simulate(decks), "v(vref)", 2, 1.8)
     starts = {name: state for name, _, state in decks}
-    assert starts["trimmed_from20"] == {"vref": 0.6}
-    # the deck of 0 to -10 C starts where the trimmed sweep ended, at 10 C
-    assert starts["trimmed_from0"]["vref"] == pytest.approx(0.61)
-    assert starts["trimmed_from-20"]["vref"] == pytest.approx(0.59)
+    assert list(starts) == ["trimmed_from27", "trimmed_from0", "trimmed_from60", "trimmed_from110"]
+    assert starts["trimmed_from27"] == {"vref": 0.6}
+    # the deck of 0 to -40 C starts on the line through 20 and 10 C, taken to -20 C
+    assert starts["trimmed_from0"]["vref"] == pytest.approx(0.58)
+    assert starts["trimmed_from60"]["vref"] == pytest.approx(0.68)
+    assert starts["trimmed_from110"]["vref"] == pytest.approx(0.7175)
 
 
 def test_run_many_fails_on_a_missing_segment(tmp_path):

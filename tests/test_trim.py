@@ -174,14 +174,14 @@ def test_bench_starts_from_the_guess_when_it_holds(fake_signoff, capsys):
     fake_state(fake_signoff, 0.6, 0.0)
     assert bench.main(["--slope", "0", "--mag", "63"]) == 1
     assert not (fake_signoff / "powerup.sp").exists()
-    assert ".nodeset v(vref)=0.6" in (fake_signoff / "forced.sp").read_text()
+    assert ".nodeset v(vref)=0.6\n" in (fake_signoff / "forced.sp").read_text()
 
 
 def test_bench_powers_up_when_the_guess_lands_off(fake_signoff, capsys):
     fake_state(fake_signoff, 0.002, 0.55)
     assert bench.main(["--slope", "0", "--mag", "63"]) == 1
     assert "tran " in (fake_signoff / "powerup.sp").read_text()
-    assert ".nodeset v(vref)=0.55" in (fake_signoff / "forced.sp").read_text()
+    assert ".nodeset v(vref)=0.55\n" in (fake_signoff / "forced.sp").read_text()
 
 
 def test_bench_fails_when_the_core_stays_off(fake_signoff, capsys):
