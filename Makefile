@@ -9,12 +9,16 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 TYPICAL_BENCHES := function supply line psrr noise loops startup enable trim
 CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
 CROSSING_BENCHES := amp function startup loops trim_low trim_high
+DRAWS_SEED := 1
+DRAWS_AMP := 200
+DRAWS_TRIM := 30
+JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bandgap_core.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout plot typical crossings test trim-values clean
+.PHONY: all netlists layout plot typical crossings draws test trim-values clean
 
 all: netlists layout
 
@@ -79,6 +83,28 @@ crossings: netlists $(PYTHON)
 	    | tee build/crossings/$${corner}_$$bench.txt; \
 	  if grep -q "not measured\|SIGNOFF ERROR\|Traceback" build/crossings/$${corner}_$$bench.txt; then status=1; fi; \
 	done; done; exit $$status
+
+# draws that CI never runs (seed $(DRAWS_SEED), draws 10001 and up): the amplifier offset and its
+# at-rest share at tt and ss_cold, and the trimmed part at the three corners; a missed row is
+# recorded in doc/draws.rst with the run's wall and CPU time, and only a bench that gives no
+# figure stops the target
+draws: netlists layout $(PYTHON)
+	rm -rf build/draws && mkdir -p build/draws
+	for corner in tt ss_cold; do \
+	  $(WITH_VENV) /usr/bin/time -f "%e %U %S" -o build/draws/amp_$$corner.time signoff sim $(CONFIG) \
+	    amp_offset amp_rest --corner $$corner --samples $(DRAWS_AMP) --seed $(DRAWS_SEED) -j $(JOBS) \
+	    --out build/draws/amp_$$corner > build/draws/amp_$$corner.txt 2>&1; \
+	  ! grep "not measured\|SIGNOFF ERROR\|Traceback" build/draws/amp_$$corner.txt || exit 1; \
+	done
+	for corner in tt ss_cold ff_hot; do \
+	  $(WITH_VENV) /usr/bin/time -f "%e %U %S" -o build/draws/trim_$$corner.time signoff sim $(CONFIG) \
+	    trim --corner $$corner --samples $(DRAWS_TRIM) --seed $(DRAWS_SEED) -j $(JOBS) \
+	    --out build/draws/trim_$$corner > build/draws/trim_$$corner.txt 2>&1; \
+	  ! grep "not measured\|SIGNOFF ERROR\|Traceback" build/draws/trim_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) benches/draws.py --amp build/draws/amp_tt build/draws/amp_ss_cold \
+	  --trim build/draws/trim_tt build/draws/trim_ss_cold build/draws/trim_ff_hot \
+	  --seed $(DRAWS_SEED) --commit $$(git rev-parse --short HEAD) --out doc/draws.rst
 
 test: netlists layout $(PYTHON)
 	$(WITH_VENV) python -m pytest -q tests
