@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 TYPICAL_BENCHES := function supply line psrr noise loops startup enable trim
 CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
-CROSSING_BENCHES := amp function startup loops trim_low trim_high
+CROSSING_BENCHES := amp function startup loops trim_low trim_high psrr bias
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/bandgap_core.gds

@@ -1012,3 +1012,87 @@ It is in the schematic. Its figures come from the same commands as above:
 The least gain margin is 12.9 dB (A2 and A3, ff_hot, -40 C). Row function reads 0.6021 V at tt
 and ff_hot and 0.6027 V at ss_cold (``signoff sim signoff/bandgap.toml function --corner tt``,
 and the other two), A1 draws 6.59 uA at tt, and its gain is 121.9 dB (``amp --corner tt``).
+
+Supply rejection at the fast cold crossing
+------------------------------------------
+
+Row psrr read 31.6 dB at 1 kHz at ff, 1.98 V, -40 C with high resistors and capacitors
+(``signoff sim benches/crossings.toml psrr --corner ff_cold_high_rc``, extracted core). The
+operating point of that deck, read in ngspice with signoff's start-up file, shows the start-up
+node su of bandgap_bias at 0.53 V instead of near VSS. The weak pull-up MSU1 (W=0.42 L=8) carried
+2.38 uA there, while the five-unit pull-down MSU2 could sink only about six times the unit current,
+which high resistors bring down to 0.39 uA. Both were saturated, so su sat at their balance, a
+node of high impedance that followed VDD. MSU5, whose gate is su, drew 27 nA out of vbp in weak
+inversion, and its current followed VDD. The pull-up's current grows with VDD and with the fast
+cold process while the unit current falls with high resistors, so over the corners and crossings
+their ratio spread from 1.2 to 6.0 (bandgap_bias alone in plain ngspice, no mismatch).
+
+The pull-up is now two W=0.42 L=20 pfets in series, the longest that the kit bins at that width.
+It carries 0.15 to 0.48 uA over the same corners, at most a quarter of what the pull-down sinks,
+and su rests within 11 mV of VSS. The pull-down keeps its five units, so the start-up releases
+once the unit carries 4 to 25% of its final current, from where the multiplier's own loop carries
+it. The long pfet's model check error of an earlier entry did not occur in any of the runs below,
+ss at -40 C included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_cold_high_rc
+     - Before
+     - After
+   * - psrr at 1 kHz (dB)
+     - 31.6
+     - 60.0
+   * - su (V)
+     - 0.53
+     - 0.01
+   * - start-up current at rest, MSU3 and MSU5 (nA)
+     - 27
+     - see the bias bench below
+   * - supply gain of su at 1 kHz (dB)
+     - -4.7
+     - -42 or less
+
+Row psrr before and after the change, at 1 kHz, extracted core (``signoff sim
+benches/crossings.toml psrr --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - After (dB)
+   * - tt
+     - 60.2
+     - 60.2
+   * - ss_cold
+     - 50.2
+     - 50.2
+   * - ff_hot
+     - 59.7
+     - 59.8
+   * - ff_hot_low_supply
+     - 46.0
+     - 46.0
+   * - ss_cold_low_rc
+     - 41.0
+     - 41.0
+   * - ss_hot_low_rc
+     - 38.9
+     - 38.9
+   * - ff_cold_high_rc
+     - 31.6
+     - 60.0
+   * - ff_hot_high_rc
+     - 63.1
+     - 63.5
+
+The two slow crossings with low resistors and capacitors still miss, and their cause is not in the
+bias. There vbn, vcn, vcp and vcp_core follow VDD as they do at tt (within 3 dB, schematic core,
+``--schematic``), while r1, vn and ve1 follow it 17 to 26 dB more than at tt. At ss_hot_low_rc
+the amplifiers' pfet cascodes M6 and M7 sit in triode with 25 mV of Vds against 61 mV of Vdsat.
+Their drain node_a sits at 1.08 V, the gate voltage of the strongly inverted mirror stack, and
+their source leaves the bottom folding source MFA0 38 mV of margin, so at 1.62 V no cascode gate
+voltage from the bias keeps both saturated. At ss_cold_low_rc every device keeps its region at
+rest except A1's folding reference MFR, 16 mV from triode, and the rejection falls with frequency
+from 57 dB at 10 Hz, so the PTAT loop's gain at 1 kHz is what is short there.

@@ -47,18 +47,26 @@ C {lab_pin.sym} 200 -370 0 1 {name=l18 lab=rsn[10:0],VSS}
 C {lab_pin.sym} 180 -400 0 0 {name=l19 lab=VSS}
 
 T {start-up of the multiplier: su is pulled high until vbn carries current; W=1 L=1 feeds vbn from VDD meanwhile, W=1 L=0.5 clears su when disabled} 400 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MSU1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MSU1 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -600 0 0 {name=l20 lab=enb}
-C {lab_pin.sym} 420 -630 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 420 -630 0 1 {name=l21 lab=su_pullup}
 C {lab_pin.sym} 420 -600 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 420 -570 0 1 {name=l23 lab=su}
-T {weak pull-up, 0.8 to 2.2 uA over the corners, below the five-unit pull-down} 440 -620 0 0 0.2 0.2 {}
+T {weak pull-up, two W=0.42 L=20 in series (the kit bins no longer pfet): 0.15 to 0.48 uA over the corners and crossings,} 440 -640 0 0 0.2 0.2 {}
+T {at most a quarter of what the five-unit pull-down sinks, so su rests within about 10 mV of VSS} 440 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MSU6 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -800 0 0 {name=l110 lab=enb}
+C {lab_pin.sym} 420 -830 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 420 -800 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 420 -770 0 1 {name=l113 lab=su_pullup}
+T {upper half of the pull-up} 440 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MSU2 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 420 -530 0 1 {name=l25 lab=su}
 C {lab_pin.sym} 420 -500 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 420 -470 0 1 {name=l27 lab=VSS}
-T {five units: the kick holds until the unit current is a large part of its final value} 440 -450 0 0 0.2 0.2 {}
+T {five units, about six by current (2 to 4.3 uA): they hold su low against the pull-up at every corner, and release the kick} 440 -450 0 0 0.2 0.2 {}
+T {once the unit carries 4 to 25 % of its final current, from where the multiplier's own loop gain of four carries it} 440 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MSU5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -500 0 0 {name=l106 lab=su}
 C {lab_pin.sym} 1020 -530 0 1 {name=l107 lab=vbp}
