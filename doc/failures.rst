@@ -1046,12 +1046,9 @@ ss at -40 C included.
    * - su (V)
      - 0.53
      - 0.01
-   * - start-up current at rest, MSU3 and MSU5 (nA)
+   * - current of MSU5 out of vbp at rest (nA)
      - 27
-     - see the bias bench below
-   * - supply gain of su at 1 kHz (dB)
-     - -4.7
-     - -42 or less
+     - below 0.001 (bandgap_bias alone)
 
 Row psrr before and after the change, at 1 kHz, extracted core (``signoff sim
 benches/crossings.toml psrr --corner CORNER``):
@@ -1093,6 +1090,91 @@ bias. There vbn, vcn, vcp and vcp_core follow VDD as they do at tt (within 3 dB,
 the amplifiers' pfet cascodes M6 and M7 sit in triode with 25 mV of Vds against 61 mV of Vdsat.
 Their drain node_a sits at 1.08 V, the gate voltage of the strongly inverted mirror stack, and
 their source leaves the bottom folding source MFA0 38 mV of margin, so at 1.62 V no cascode gate
-voltage from the bias keeps both saturated. At ss_cold_low_rc every device keeps its region at
-rest except A1's folding reference MFR, 16 mV from triode, and the rejection falls with frequency
-from 57 dB at 10 Hz, so the PTAT loop's gain at 1 kHz is what is short there.
+voltage from the bias keeps both saturated. At ss_cold_low_rc every device that is saturated
+at tt stays saturated, A1's folding reference MFR closest with 16 mV, and the rejection falls from
+57 dB at 10 Hz, so the PTAT loop's gain at 1 kHz is what is short there. Both belong to the
+amplifier.
+
+The bias bench reads the rest state at 250 us after a supply ramp and an enable, on the whole
+macro with the extracted core (``signoff sim benches/crossings.toml bias --corner CORNER``, which
+runs the rows' three temperatures at each corner). Its figures at the runs that finished are below.
+No start-up or kick conducts at rest, and every device that must stay saturated keeps at least
+50 mV. MRN, the sink cascode's replica, is printed apart, since its Vds is the difference of two
+gate voltages and sits at the edge of saturation by design. The run at ss_cold, 125 C had not
+finished after 12 minutes, against about 80 s for the others, and was stopped together with the
+rest of that command, so ff_hot_low_supply at 125 C and the other crossings were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - kick_rest (nA)
+     - startup_rest (nA)
+     - least margin (mV)
+     - MRN margin (mV)
+   * - ff_hot_low_supply
+     - -40
+     - 1.2e-11
+     - 1.3e-07
+     - 52 (MRP)
+     - 8.3
+   * - ff_hot_low_supply
+     - 27
+     - 3.1e-07
+     - 5.4e-05
+     - 62 (MRP)
+     - 3.0
+   * - ff_hot
+     - -40
+     - 1.5e-11
+     - 1.7e-07
+     - 50 (MRP)
+     - 8.1
+   * - ff_hot
+     - 125
+     - 2.3e-03
+     - 1.2e-02
+     - 62 (MRP)
+     - 11.2
+   * - ff_hot
+     - 27
+     - 3.6e-07
+     - 6.8e-05
+     - 60 (MRP)
+     - 2.8
+   * - ss_cold
+     - -40
+     - 3.1e-12
+     - 2.3e-08
+     - 56 (MRP)
+     - 15.8
+   * - ss_cold
+     - 27
+     - 9.8e-08
+     - 1.4e-05
+     - 67 (MRP)
+     - 12.8
+   * - tt
+     - -40
+     - 6.7e-12
+     - 6.1e-08
+     - 54 (MRP)
+     - 12.3
+   * - tt
+     - 125
+     - 1.3e-03
+     - 6.7e-03
+     - 67 (MRP)
+     - 18.7
+   * - tt
+     - 27
+     - 1.8e-07
+     - 3.1e-05
+     - 64 (MRP)
+     - 8.3
+
+After the change the macro still starts at ss_cold. VREF ends at 0.6027 V at -40 C and 0.6031 V
+at 125 C, and row settle reads 193.2 and 149.9 us (``signoff sim signoff/bandgap.toml startup
+--corner ss_cold``, extracted core). The settling figure of the same commit without the change was
+not run, so whether the weaker pull-up moved it from the 137.3 us of the pending list is not known.
