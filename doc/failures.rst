@@ -1012,3 +1012,169 @@ It is in the schematic. Its figures come from the same commands as above:
 The least gain margin is 12.9 dB (A2 and A3, ff_hot, -40 C). Row function reads 0.6021 V at tt
 and ff_hot and 0.6027 V at ss_cold (``signoff sim signoff/bandgap.toml function --corner tt``,
 and the other two), A1 draws 6.59 uA at tt, and its gain is 121.9 dB (``amp --corner tt``).
+
+Supply rejection at the fast cold crossing
+------------------------------------------
+
+Row psrr read 31.6 dB at 1 kHz at ff, 1.98 V, -40 C with high resistors and capacitors
+(``signoff sim benches/crossings.toml psrr --corner ff_cold_high_rc``, extracted core). The
+operating point of that deck, read in ngspice with signoff's start-up file, shows the start-up
+node su of bandgap_bias at 0.53 V instead of near VSS. The weak pull-up MSU1 (W=0.42 L=8) carried
+2.38 uA there, while the five-unit pull-down MSU2 could sink only about six times the unit current,
+which high resistors bring down to 0.39 uA. Both were saturated, so su sat at their balance, a
+node of high impedance that followed VDD. MSU5, whose gate is su, drew 27 nA out of vbp in weak
+inversion, and its current followed VDD. The pull-up's current grows with VDD and with the fast
+cold process while the unit current falls with high resistors, so over the corners and crossings
+their ratio spread from 1.2 to 6.0 (bandgap_bias alone in plain ngspice, no mismatch).
+
+The pull-up is now two W=0.42 L=20 pfets in series, the longest that the kit bins at that width.
+It carries 0.15 to 0.48 uA over the same corners, at most a quarter of what the pull-down sinks,
+and su rests within 11 mV of VSS. The pull-down keeps its five units, so the start-up releases
+once the unit carries 4 to 25% of its final current, from where the multiplier's own loop carries
+it. The long pfet's model check error of an earlier entry did not occur in any of the runs below,
+ss at -40 C included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_cold_high_rc
+     - Before
+     - After
+   * - psrr at 1 kHz (dB)
+     - 31.6
+     - 60.0
+   * - su (V)
+     - 0.53
+     - 0.01
+   * - current of MSU5 out of vbp at rest (nA)
+     - 27
+     - below 0.001 (bandgap_bias alone)
+
+Row psrr before and after the change, at 1 kHz, extracted core (``signoff sim
+benches/crossings.toml psrr --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - After (dB)
+   * - tt
+     - 60.2
+     - 60.2
+   * - ss_cold
+     - 50.2
+     - 50.2
+   * - ff_hot
+     - 59.7
+     - 59.8
+   * - ff_hot_low_supply
+     - 46.0
+     - 46.0
+   * - ss_cold_low_rc
+     - 41.0
+     - 41.0
+   * - ss_hot_low_rc
+     - 38.9
+     - 38.9
+   * - ff_cold_high_rc
+     - 31.6
+     - 60.0
+   * - ff_hot_high_rc
+     - 63.1
+     - 63.5
+
+The two slow crossings with low resistors and capacitors still miss, and their cause is not in the
+bias. There vbn, vcn, vcp and vcp_core follow VDD as they do at tt (within 3 dB, schematic core,
+``--schematic``), while r1, vn and ve1 follow it 17 to 26 dB more than at tt. At ss_hot_low_rc
+the amplifiers' pfet cascodes M6 and M7 sit in triode with 25 mV of Vds against 61 mV of Vdsat.
+Their drain node_a sits at 1.08 V, the gate voltage of the strongly inverted mirror stack, and
+their source leaves the bottom folding source MFA0 38 mV of margin, so at 1.62 V no cascode gate
+voltage from the bias keeps both saturated. At ss_cold_low_rc every device that is saturated
+at tt stays saturated, A1's folding reference MFR closest with 16 mV, and the rejection falls from
+57 dB at 10 Hz, so the PTAT loop's gain at 1 kHz is what is short there. Both belong to the
+amplifier.
+
+The bias bench reads the rest state at 250 us after a supply ramp and an enable, on the whole
+macro with the extracted core (``signoff sim benches/crossings.toml bias --corner CORNER``, which
+runs the rows' three temperatures at each corner). Its figures at the runs that finished are below.
+No start-up or kick conducts at rest, and every device that must stay saturated keeps at least
+50 mV. MRN, the sink cascode's replica, is printed apart, since its Vds is the difference of two
+gate voltages and sits at the edge of saturation by design. The run at ss_cold, 125 C had not
+finished after 12 minutes, against about 80 s for the others, and was stopped together with the
+rest of that command, so ff_hot_low_supply at 125 C and the other crossings were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - kick_rest (nA)
+     - startup_rest (nA)
+     - least margin (mV)
+     - MRN margin (mV)
+   * - ff_hot_low_supply
+     - -40
+     - 1.2e-11
+     - 1.3e-07
+     - 52 (MRP)
+     - 8.3
+   * - ff_hot_low_supply
+     - 27
+     - 3.1e-07
+     - 5.4e-05
+     - 62 (MRP)
+     - 3.0
+   * - ff_hot
+     - -40
+     - 1.5e-11
+     - 1.7e-07
+     - 50 (MRP)
+     - 8.1
+   * - ff_hot
+     - 125
+     - 2.3e-03
+     - 1.2e-02
+     - 62 (MRP)
+     - 11.2
+   * - ff_hot
+     - 27
+     - 3.6e-07
+     - 6.8e-05
+     - 60 (MRP)
+     - 2.8
+   * - ss_cold
+     - -40
+     - 3.1e-12
+     - 2.3e-08
+     - 56 (MRP)
+     - 15.8
+   * - ss_cold
+     - 27
+     - 9.8e-08
+     - 1.4e-05
+     - 67 (MRP)
+     - 12.8
+   * - tt
+     - -40
+     - 6.7e-12
+     - 6.1e-08
+     - 54 (MRP)
+     - 12.3
+   * - tt
+     - 125
+     - 1.3e-03
+     - 6.7e-03
+     - 67 (MRP)
+     - 18.7
+   * - tt
+     - 27
+     - 1.8e-07
+     - 3.1e-05
+     - 64 (MRP)
+     - 8.3
+
+After the change the macro still starts at ss_cold. VREF ends at 0.6027 V at -40 C and 0.6031 V
+at 125 C, and row settle reads 193.2 and 149.9 us (``signoff sim signoff/bandgap.toml startup
+--corner ss_cold``, extracted core). The settling figure of the same commit without the change was
+not run, so whether the weaker pull-up moved it from the 137.3 us of the pending list is not known.
