@@ -109,6 +109,7 @@ draws: netlists layout $(PYTHON)
 test: netlists layout $(PYTHON)
 	$(WITH_VENV) python -m pytest -q tests
 	$(WITH_VENV) signoff run signoff/bandgap_core.toml
+	$(WITH_VENV) signoff run signoff/bandgap_crossing.toml
 	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:
