@@ -128,9 +128,12 @@ class Bench:
     # Every operating point under hsa starts cold from the nodesets, and from the guess alone
     # it can land on a state with the loops railed (VREF near 0 at ss_cold). The first state
     # then comes from a power-up transient at mid-scale codes, as the macro starts on a chip.
-    # The guess costs gmin stepping, so it is solved once, in a deck of its own.
+    # The guess costs gmin stepping, so it is solved once, in a deck of its own, and at 27 C
+    # whatever the corner's temperature: from a solution at 125 C each reading at 27 C took
+    # gmin stepping again.
     def start(self):
-        self.simulate("start", "start from the guess", ["op", "write start_end.raw"], guess(self.vdd))
+        self.simulate("start", "start from the guess", ["dc temp 27 27 1", "write start_end.raw"],
+                      guess(self.vdd))
         state = chain.read_state(self.folder / "start_end.raw", DEPTH)
         if not VREF_RANGE[0] <= state.get("vref", 0.0) <= VREF_RANGE[1]:
             self.simulate("powerup", "power-up transient", [f"tran {POWERUP[0]} {POWERUP[1]} {POWERUP[2]} uic",
