@@ -25,9 +25,9 @@ cservo1 lowpass1 0 1e3
 eservo1 drive1 cm target lowpass1 1
 vac1 inp1 drive1 dc 0 ac 1
 
-* A2 and A3 size, the CTAT loops
+* A2 and A3 size, the CTAT loops (A2's Miller capacitor; A3's is wcap=130)
 vsupply2 vdd vdd2 0
-xa23 vdd2 0 inp2 inn2 out2 vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=90 scale=1
+xa23 vdd2 0 inp2 inn2 out2 vbn vbp vcn vcp enb bandgap_amp wpair=400 lpair=4 wcap=120 scale=1.5
 cload2 out2 0 9p
 vinn2 inn2 cm 0
 rservo2 out2 lowpass2 1e12

@@ -1012,3 +1012,288 @@ It is in the schematic. Its figures come from the same commands as above:
 The least gain margin is 12.9 dB (A2 and A3, ff_hot, -40 C). Row function reads 0.6021 V at tt
 and ff_hot and 0.6027 V at ss_cold (``signoff sim signoff/bandgap.toml function --corner tt``,
 and the other two), A1 draws 6.59 uA at tt, and its gain is 121.9 dB (``amp --corner tt``).
+
+The slew boost taken out
+------------------------
+
+Design review DR27: the boost's detector compared a copy of half its tail against a sink of 0.7 of
+it, through devices of 2 to 4 um2 carrying tens of nanoamperes. At -40 C that threshold lay only a
+few sigma of the devices' own mismatch from the rest state, so about one amplifier in forty turned
+its boost on at rest (the A2/A3 draw at 3.66 mV above). A boost that conducts at rest adds a
+current into node_b that moves with temperature, an offset that no trim at one temperature
+reaches. The boost was removed from the amplifier (commit 008198b); the settling plan replaces it
+with class-AB sinks and preset Miller plates, and rows settle and settle_enable stay pending until
+then.
+
+Without the boost, with the amplifier of the next section (``signoff sim signoff/bandgap.toml
+startup enable --corner C -j 2`` at each corner, schematic amplifiers and bias, extracted core),
+against the boost-era figures of the clean CI runs of commits 1588388 and 90e84fc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle at -40, 125 C (us)
+     - settle_enable at -40, 125 C (us)
+   * - tt
+     - 163.5, 146.8
+     - 89.4, 66.8
+   * - ss_cold
+     - 188.3, 150.6
+     - 93.8, 89.5
+   * - ff_hot
+     - 133.4, 125.6
+     - 85.8, 73.8
+   * - with the boost, all three
+     - 99.9 to 144.4
+     - 69.4 to 105.5
+
+With the old A2 and A3 (200 x 4, scale 1, wcap 90 and 85) and no boost, ss_cold gave 193.2 and
+149.4 us for settle and 101.0 and 85.9 us for settle_enable (same command), so the slower start-up
+comes with the boost's removal and not with the new sizes. The startup record ends 220 us after the
+ramp starts, so ss_cold, -40 C settles with about 30 us of record to spare.
+
+A2 and A3 offset over 200 draws
+-------------------------------
+
+Design review DR29: row offset_a23 read 0.244 to 0.261 mV over CI's 20 draws (seed 0), but 0.364
+to 0.379 mV over forty other draws at ss_cold and 0.323 to 0.386 mV over forty at tt, against
+0.35 mV; a sigma of 20 draws carries about 16% of sampling error. The sizes are now chosen so that
+the sigma of 200 draws times its upper confidence factor (1.08; the chi-square factor for 95% one
+sided is 1.09) stays under 0.35 mV, with about 0.29 mV or less by design.
+
+The offset was itemized as in the A1 section above, now by ``model/amp_offset_items.py``: a zero
+volt source in series with the gate of every amplifier device, each set in turn to 1 mV from the
+amp_offset bench's operating point without mismatch (kit header of a signoff run, reltol 1e-6),
+the change of the input-referred offset times that device's threshold sigma from the kit
+(5.456, 3.356 and 5.856 mV um for the lvt nfet, nfet and pfet; the plain nfet's draw sits inside
+its geometry factor, so the mirror's W=0.5 units draw 1.45 times their Pelgrom value and W=0.75
+units 1.29 times), added in quadrature. Each run takes about 45 s
+(``python3 model/amp_offset_items.py --corner C --temp T``, with ``--wpair``, ``--lpair``,
+``--scale`` for other sizes). In mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - 200 x 4, scale 1: ss_cold -40, 125 C
+     - 400 x 4, scale 1.5: ss_cold -40, 125 C
+     - 400 x 4, scale 1.5: tt -40, 125 C
+   * - lvt pair
+     - 0.273, 0.273
+     - 0.193, 0.193
+     - 0.193, 0.193
+   * - folding sources (MFA, MFB)
+     - 0.090, 0.103
+     - 0.072, 0.080
+     - 0.070, 0.079
+   * - mirror (MMA, MMB)
+     - 0.179, 0.187
+     - 0.131, 0.128
+     - 0.130, 0.124
+   * - cascodes (M6 to M9)
+     - 0.008, 0.011
+     - 0.007, 0.010
+     - 0.008, 0.012
+   * - folding diode and reference
+     - 0.005, 0.005
+     - 0.004, 0.004
+     - 0.003, 0.002
+   * - pfet start-up pair and steering
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - tail, output stage, disable
+     - 0.001, 0.001
+     - 0.001, 0.001
+     - 0.001, 0.001
+   * - total
+     - 0.338, 0.346
+     - 0.244, 0.245
+     - 0.243, 0.243
+
+The old size itemizes to 0.338 to 0.346 mV (0.338 and 0.343 at tt), and over the 200 draws of
+seed 7 at ss_cold it reads 0.345, 0.357 and 0.359 mV at -40, 27 and 125 C (the command below on a
+copy with the old bench line), so the forty-draw readings were right and CI's 20 draws read low. The pair gives 0.273 mV alone; of the loads the mirror,
+whose narrow units the kit draws with 1.45 times their Pelgrom sigma, gives twice the folding
+sources. The pfet start-up pair is off at the working common mode and gives nothing. The levers:
+
+* Pair area: the pair's share goes as one over the root of its area, but the pair is most of the
+  capacitance at sense (the sense pole fell from 101.6 to 59.5 kHz at ss_cold, -40 C with 1600
+  um2), and at the same current its gm over its area, which sets the zero of its drain charge,
+  halves.
+* scale: the loads' share falls as the root of scale and, for the mirror, with its narrow-width
+  factor; gm grows with scale, so the Miller capacitors grow with it, and gm over pair area is
+  kept when scale grows with the pair.
+* Load lengths: the unit counts are common to A1, whose PTAT loop already has its phase crossing
+  at 78 to 94 kHz, and a longer mirror lowers its pole as the 1.5th power of its length; not used.
+
+Itemized at ss_cold, 125 C: 400 x 4 at scale 1 0.275 mV, at scale 1.5 0.245, at scale 2 0.231,
+and 300 x 4 at scale 2 0.257 mV. A2 and A3 take 400 x 4 (1600 um2) at scale 1.5, 0.243 to 0.245
+mV at ss_cold and tt, -40 and 125 C. A2's Miller capacitor is wcap 120 (about 29 pF) and A3's
+wcap 130 (about 34 pF), against 90 and 85 before; the instance lines in spice/bandgap.spice give
+the reasons, and benches/amp.sp and benches/amp_offset.sp carry A2's size.
+
+Over 200 draws (``signoff sim signoff/bandgap.toml amp_offset --corner C --samples 200 --seed 7
+-j 2 --out build/signoff/amp-offset-C``; seed 7 is not CI's), in mV, sigma and sigma times 1.08:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A2/A3 at -40, 27, 125 C
+     - times 1.08
+     - A1 at -40, 27, 125 C
+     - times 1.08
+   * - tt
+     - 0.249, 0.255, 0.254
+     - 0.269, 0.276, 0.275
+     - 0.119, 0.122, 0.121
+     - 0.129, 0.132, 0.131
+   * - ss_cold
+     - 0.250, 0.258, 0.256
+     - 0.270, 0.278, 0.276
+     - 0.120, 0.124, 0.123
+     - 0.129, 0.134, 0.133
+   * - ff_hot
+     - 0.246, 0.250, 0.251
+     - 0.266, 0.270, 0.271
+     - 0.116, 0.118, 0.118
+     - 0.126, 0.127, 0.127
+
+The largest bound is 0.278 mV (0.281 with 1.09) against 0.35, and A1's 0.134 mV against 0.2. The
+200 draws have a kurtosis of 2.8 at every corner and temperature and no outlier beyond 3.4
+sigma (sample 70116 is the largest, at every corner). Each 200-draw run took 455 to 477 s of
+wall time and 808 to 834 s of user time on two cores (``/usr/bin/time``, two such runs at once
+on the eight-core machine).
+
+Loops with the larger A2 and A3 pairs, and the second CTAT loop at the crossing
+-------------------------------------------------------------------------------
+
+The 1600 um2 pair is most of the capacitance at r1 and at sense, and the crossing of ss with low
+resistors and capacitors, 1.62 V, -40 C already held pm_ctat2 at 49.28 degrees with the old sizes
+and no boost (49.05 with the boost; row crossing_pm_ctat2). Each attempt below changed only the
+A2 and A3 instance lines, on a copy of the work tree, and ran ``signoff sim benches/crossings.toml
+loops --corner ss_cold_low_rc --at temp=-40`` and ``signoff sim signoff/bandgap.toml loops
+--corner ss_cold --at temp=-40`` and ``--corner ff_hot --at temp=-40``. Phase margins in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pair, scale
+     - wcap A2, A3
+     - pm_ctat2 at the crossing
+     - pm_ctat1 at the crossing
+     - pm_ctat2, pm_ctat1 at ss_cold, -40 C
+     - pm_ctat2, pm_ctat1 at ff_hot, -40 C
+   * - 0
+     - 200 x 4, 1
+     - 90, 85
+     - 49.28
+     - 63.23
+     - 60.18, 72.40
+     - not run
+   * - 1
+     - 400 x 4, 1
+     - 90, 85
+     - 31.35
+     - 49.56
+     - 44.35, 60.02
+     - 38.71, 49.73
+   * - 2
+     - 400 x 4, 1.5
+     - 110, 104
+     - 42.18
+     - 61.62
+     - 54.50, 70.82
+     - 50.65, 61.89
+   * - 3
+     - 400 x 4, 2
+     - 127, 120
+     - 47.75
+     - 66.01
+     - 57.32, 70.72
+     - 56.06, 66.13
+   * - 4
+     - 300 x 4, 2
+     - 127, 135
+     - 63.31
+     - 72.99
+     - 71.21, 77.54
+     - 71.00, 73.11
+   * - 5
+     - 400 x 4, 1.5
+     - 110, 130
+     - 61.25
+     - 61.62
+     - 73.36, 70.82
+     - 69.40, 61.89
+   * - 6
+     - 400 x 4, 1.5
+     - 120, 130
+     - 61.25
+     - 68.43
+     - 73.36, 77.47
+     - 69.40, 68.83
+
+Attempt 0 is the full crossing command on the old sizes. With the pair doubled at scale 1
+(attempt 1) the pole at sense fell from 101.6 to 59.5 kHz at ss_cold, -40 C and the pair's gm over
+its area halved, and both CTAT loops lost 12 to 18 degrees. Scale 1.5 restores gm over area
+(attempt 2). What brings the margin back is the Miller capacitor: the 20-unit nulling resistor
+(about 200 kOhm) puts its zero at 1 / (2 pi Rz Cc), about 55 kHz with the old 14.5 pF of A3 and
+about 23 kHz with 34 pF, so with wcap 130 the zero's phase lead sits under the crossover and
+outweighs the lower sense pole. The cost is gain margin: above the zero the loop gain stays flat
+at gm times Rz times the core's gain, so the CTAT gain margins fall from 12.9 dB to 9.9 dB at
+worst. Attempt 6 is in the schematic. Its full runs (``signoff sim signoff/bandgap.toml loops
+--corner C -j 2``, and ``signoff sim benches/crossings.toml loops --corner ss_cold_low_rc -j 2``)
+give, at -40, 27 and 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_ptat (deg)
+     - pm_ctat1 (deg)
+     - pm_ctat2 (deg)
+     - CTAT crossovers (kHz)
+     - sense pole (kHz)
+     - least gain margin (dB)
+   * - tt
+     - 64.4, 66.3, 66.9
+     - 73.5, 78.7, 81.4
+     - 73.4, 78.5, 81.3
+     - 19.2 to 42.9
+     - 78.6 to 83.0
+     - 9.95 (ctat1, -40 C)
+   * - ss_cold
+     - 68.3, 70.2, 70.8
+     - 77.5, 83.3, 86.0
+     - 73.4, 81.9, 85.2
+     - 16.1 to 36.5
+     - 58.4 to 67.3
+     - 10.02 (ctat1, -40 C)
+   * - ff_hot
+     - 59.6, 61.4, 62.1
+     - 68.8, 73.3, 76.1
+     - 69.4, 73.7, 76.3
+     - 23.4 to 51.4
+     - 94.4 to 102.1
+     - 9.92 (ctat1, -40 C)
+   * - ss_cold_low_rc
+     - 58.1, 60.3, 61.0
+     - 68.4, 72.8, 75.7
+     - 61.3, 69.9, 73.9
+     - 21.5 to 49.9
+     - 71.1 to 86.3
+     - 9.94 (ctat1, -40 C)
+
+Every margin is met, pm_ctat2 at the crossing reads 61.25 degrees against 50, and the CTAT loops
+keep at least 61 degrees everywhere; the two PTAT figures under 60 (59.6 at ff_hot and 58.1 at the
+crossing, both -40 C) belong to A1, which is unchanged.
+
+With attempt 6 the other rows read (``signoff sim signoff/bandgap.toml BENCH --corner C -j 2``):
+amp_gain 121.6 dB at tt and 127.5 dB at ss_cold (A2/A3 size, lowest of -40, 27 and 125 C: 120.4
+and 120.5 dB), amp_gain_a1 121.9 dB at tt, amp_pfet_share 0.068% at tt and 0.105% at ss_cold (both
+-40 C), amp_idd 6.09 uA at tt (A1; the A2/A3 size draws 3.83 uA), psrr 63.8 dB at tt and 51.6 dB at
+ss_cold, idd 42.2 uA at tt, and function_tt 0.60214 V.

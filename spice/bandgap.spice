@@ -10,10 +10,18 @@ xbias VDD VSS EN vbn vbp vcn vcp enb vcp_core vcn_core gp g1 g2 VBE bandgap_bias
 xa1 VDD VSS vn VBE gp_amp vbn vbp vcn vcp enb bandgap_amp wpair=1000 lpair=8 wcap=80 scale=4
 
 * first ctat loop: Vbe1 across R1
-xa2 VDD VSS r1 VBE g1_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=90 scale=1
+* pair 400 x 4 (1600 um2): 0.193 of the 0.243 to 0.245 mV itemized offset sigma (0.273 at 800 um2)
+* scale 1.5: folding sources 0.08 and mirror 0.13 mV, against 0.10 and 0.19 at scale 1, with gm
+*   over pair area as at 800 um2 and scale 1
+* wcap 120 (about 29 pF) for the 1.5 times larger gm, nulling zero under the crossover: pm_ctat1
+*   68 deg or more at -40 C
+xa2 VDD VSS r1 VBE g1_amp vbn vbp vcn vcp enb bandgap_amp wpair=400 lpair=4 wcap=120 scale=1.5
 
 * second ctat loop: Vbe2 across R2, sensed through the slope tree
-xa3 VDD VSS sense ve2 g2_amp vbn vbp vcn vcp enb bandgap_amp wpair=200 lpair=4 wcap=85 scale=1
+* A2's pair and scale, one offset row for both; wcap 130 (about 34 pF): the pair lowers the pole
+*   at sense to 58 kHz at ss, -40 C, and the larger Miller capacitor puts the nulling zero under
+*   the crossover: pm_ctat2 61 deg at ss, low R and C, -40 C (42 deg at wcap 104)
+xa3 VDD VSS sense ve2 g2_amp vbn vbp vcn vcp enb bandgap_amp wpair=400 lpair=4 wcap=130 scale=1.5
 
 * loop probes: zero volts and zero amps in normal operation, set by the loops bench for ac
 vloop_ptat gp_amp gp 0

@@ -33,12 +33,14 @@ def stack(prefix, drain, gate, source, body, model, width, count, reason):
 GROUPS = [
     ("lvt input pair", [
         ("M1", "nfet_01v8_lvt", "\\{wpair\\}", "\\{lpair\\}", "fold_a", "inn", "tail_n", "VSS",
-         "A1 1000 x 8, 0.087 mV sigma, the bin's widest"),
+         "A1 1000 x 8, 0.087 mV sigma, the bin's widest; A2, A3 400 x 4, 0.193 of 0.245 mV, "
+         "most of the capacitance at sense, whose pole falls to 58 kHz at ss, -40 C"),
         ("M2", "nfet_01v8_lvt", "\\{wpair\\}", "\\{lpair\\}", "fold_b", "inp", "tail_n", "VSS", "matched to M1"),
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
-              "about 56 nA times scale")),
+              "about 56 nA times scale; scale 1.5 for A2, A3 keeps gm over pair area")),
     ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "W/L scale/64, strongly inverted, headroom at ss, -40 C")
+                              "W/L scale/64, strongly inverted, headroom at ss, -40 C; "
+                              "A2, A3 0.080 mV at scale 1.5 against 0.095 at 1")
      + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
      + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
              "short diode at eight times the current, shared by both sides")
@@ -48,18 +50,22 @@ GROUPS = [
         ("MFT", "nfet_01v8", 1.2, 8, "fold_sense", "vbn", "VSS", "VSS", "MFS's final current, about 150 nA"),
         ("MFP", "pfet_01v8", 1, 0.5, "VSS", "fold_sense", "fold_gate", "VDD",
          "pulls fold_gate down after the supply ramp until MFS conducts")]
-     + [("M6", "pfet_01v8", "\\{32*scale\\}", 1, "node_a", "vcp", "fold_a", "VDD", "wide for low Vsg and mismatch"),
+     + [("M6", "pfet_01v8", "\\{32*scale\\}", 1, "node_a", "vcp", "fold_a", "VDD",
+         "wide for low Vsg and mismatch, 0.006 to 0.007 mV in A2, A3"),
         ("M7", "pfet_01v8", "\\{32*scale\\}", 1, "node_b", "vcp", "fold_b", "VDD", "matched to M6")]),
     ("cascoded mirror load", [
-        ("M8", "nfet_01v8", "\\{64*scale\\}", 1, "node_a", "vcn", "sink_a", "VSS", "wide so the mirror keeps its Vds"),
+        ("M8", "nfet_01v8", "\\{64*scale\\}", 1, "node_a", "vcn", "sink_a", "VSS",
+         "wide so the mirror keeps its Vds, 0.003 to 0.010 mV in A2, A3"),
         ("M9", "nfet_01v8", "\\{64*scale\\}", 1, "node_b", "vcn", "sink_b", "VSS", "matched to M8"),
     ] + stack("MMA", "sink_a", "node_a", "VSS", "VSS", "nfet_01v8", MIRROR[0], MIRROR[1],
-              "strongly inverted, width with the current keeps the pole")
+              "strongly inverted, width with the current keeps the pole; A2, A3 0.131 mV at "
+              "scale 1.5 against 0.187 at 1; the kit draws W=0.5 units 1.45 times, W=0.75 1.29 times Pelgrom")
       + stack("MMB", "sink_b", "node_a", "VSS", "VSS", "nfet_01v8", MIRROR[0], MIRROR[1],
               "matched to MMA")),
     ("start-up pfet pair and steering",
      stack("MPT", "tail_p", "vbp", "VDD", "VDD", "pfet_01v8", 1, 2, "tail, off above 0.4 V")
-     + [("M15", "pfet_01v8", 10, 1, "sink_a", "inn", "tail_p", "VDD", "start-up only, small"),
+     + [("M15", "pfet_01v8", 10, 1, "sink_a", "inn", "tail_p", "VDD",
+         "start-up only, small, off at the working common mode: no offset share"),
         ("M16", "pfet_01v8", 10, 1, "sink_b", "inp", "tail_p", "VDD", "matched to M15"),
         ("M17", "pfet_01v8", 200, 1, "VSS", "steer", "tail_p", "VDD", "takes the tail above 0.4 V"),
         ("M18", "pfet_01v8", 1, 8, "steer", "vbp", "VDD", "VDD", "about 0.17 uA into the diode"),
@@ -117,7 +123,7 @@ def main():
     out += two_pin(x, -1000, "sky130_fd_pr/cap_mim_m3_1.sym",
                    "name=C1 model=cap_mim_m3_1 W=\\{wcap\\} L=\\{wcap\\} MF=1 spiceprefix=X",
                    "out", "comp", counter)
-    out.append(f"T {{wcap x wcap, set per instance}} {x + 50} -980 0 0 0.2 0.2 {{}}")
+    out.append(f"T {{wcap x wcap, set per instance: A1 80, A2 120, A3 130}} {x + 50} -980 0 0 0.2 0.2 {{}}")
     nodes = ["comp"] + [f"zero_{i}" for i in range(1, ZERO_UNITS)] + ["node_b"]
     for i in range(ZERO_UNITS):
         out += two_pin(x, -880 + 100 * i, "sky130_fd_pr/res_high_po.sym",
