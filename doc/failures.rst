@@ -1163,9 +1163,11 @@ Over 200 draws (``signoff sim signoff/bandgap.toml amp_offset --corner C --sampl
 
 The largest bound is 0.278 mV (0.281 with 1.09) against 0.35, and A1's 0.134 mV against 0.2. The
 200 draws have a kurtosis of 2.8 at every corner and temperature and no outlier beyond 3.4
-sigma (sample 70116 is the largest, at every corner). Each 200-draw run took 455 to 477 s of
-wall time and 808 to 834 s of user time on two cores (``/usr/bin/time``, two such runs at once
-on the eight-core machine).
+sigma (sample 70116 is the largest, at every corner). Over CI's own 20 draws the rows read 0.192
+to 0.205 mV (offset_a23) and 0.156 to 0.170 mV (offset_a1) over the three corners (``signoff sim
+signoff/bandgap.toml amp_offset --corner C -j 2``). Each 200-draw run took 455 to 477 s of
+wall time and 808 to 834 s of user time on two cores (``/usr/bin/time``, with other runs sharing
+the eight-core machine).
 
 Loops with the larger A2 and A3 pairs, and the second CTAT loop at the crossing
 -------------------------------------------------------------------------------
@@ -1296,4 +1298,7 @@ With attempt 6 the other rows read (``signoff sim signoff/bandgap.toml BENCH --c
 amp_gain 121.6 dB at tt and 127.5 dB at ss_cold (A2/A3 size, lowest of -40, 27 and 125 C: 120.4
 and 120.5 dB), amp_gain_a1 121.9 dB at tt, amp_pfet_share 0.068% at tt and 0.105% at ss_cold (both
 -40 C), amp_idd 6.09 uA at tt (A1; the A2/A3 size draws 3.83 uA), psrr 63.8 dB at tt and 51.6 dB at
-ss_cold, idd 42.2 uA at tt, and function_tt 0.60214 V.
+ss_cold, idd 42.2 uA at tt, and function_tt 0.60214 V. Over two samples the trim bench gives drift
+1.7 and 9.5 ppm/C at tt and 12.1 and 12.4 ppm/C at ss_cold (``signoff sim signoff/bandgap.toml trim
+--corner C --samples 2 -j 2``), and ``make trim-values`` moves vref_nom by 0.5 uV, so the design
+values were not refitted.
