@@ -1293,10 +1293,11 @@ give, at -40, 27 and 125 C:
 Every margin is met, pm_ctat2 at the crossing reads 61.25 degrees against 50, and the CTAT loops
 keep at least 61 degrees everywhere; the two PTAT figures under 60 (59.6 at ff_hot and 58.1 at the
 crossing, both -40 C) belong to A1, which is unchanged. At the other crossings of
-benches/crossings.toml (``signoff sim benches/crossings.toml loops --corner C -j 2``) the least
-phase margins are 66.4 degrees (pm_ctat2, ff_hot_low_supply, -40 C) and 77.2 degrees (pm_ctat2,
+benches/crossings.toml (``signoff sim benches/crossings.toml loops --corner C -j 2``) the CTAT
+loops' least phase margins are 66.4 degrees (pm_ctat2, ff_hot_low_supply, -40 C) and 77.2 degrees (pm_ctat2,
 ff with high resistors and capacitors, -40 C), and the least gain margin of all the runs is 9.31 dB
-(first CTAT loop, ff with high resistors and capacitors, -40 C).
+(first CTAT loop, ff with high resistors and capacitors, -40 C); pm_ptat reads 59.5 degrees at
+ff_hot_low_supply and 69.4 degrees at ff with high resistors and capacitors.
 
 With attempt 6 the other rows read (``signoff sim signoff/bandgap.toml BENCH --corner C -j 2``):
 amp_gain 121.6 dB at tt and 127.5 dB at ss_cold (A2/A3 size, lowest of -40, 27 and 125 C: 120.4
