@@ -24,7 +24,7 @@ cload vref 0 10p
 .control
 set wr_singlescale
 save v(vref) v(xbg.vbp) v(xbg.xbias.nrs)
-tran 0.1u 220u
+tran 0.1u 300u
 wrdata startup.txt v(vref)
 * the bias at rest: device figures are those of the last time point
 * start-up currents at rest

@@ -1469,3 +1469,69 @@ ss_cold, idd 42.2 uA at tt, and function_tt 0.60214 V. Over two samples the trim
 1.7 and 9.5 ppm/C at tt and 12.1 and 12.4 ppm/C at ss_cold (``signoff sim signoff/bandgap.toml trim
 --corner C --samples 2 -j 2``), and ``make trim-values`` moves vref_nom by 0.5 uV, so the design
 values were not refitted.
+
+Supply rejection at the slow crossings with low passives
+--------------------------------------------------------
+
+With the bias repaired and A2 and A3 resized, row psrr still read 39.0 dB at ss, 1.62 V, 125 C with
+low resistors and capacitors and 41.0 dB at the same crossing at -40 C (``signoff sim
+benches/crossings.toml psrr --corner ss_hot_low_rc``, and ss_cold_low_rc, extracted core). The
+operating point at ss_hot_low_rc, read in ngspice with signoff's start-up file, put the pfet
+cascode M6 of every amplifier in triode, with 16 to 25 mV of Vsd against 61 mV of Vdsat. Its drain
+node_a is the gate of the strongly inverted mirror (W/L of scale/320 per side), which sat at 1.09 V,
+while its source fold_a sat at 1.11 V, vcp (0.33 V) plus M6's Vsg. The first stage then lost the
+output resistance at node_a, and the loops their gain at 1 kHz.
+
+The first attempt doubled the folding sources alone (W = 10 times scale, and MFS with them, so
+that fold_sense keeps its ratio). Rejection rose to 56.4 dB at ss_cold_low_rc, 58.2 dB at ss_cold
+and 54.8 dB at ff_hot_low_supply, but fell to 35.8 dB at ss_hot_low_rc, where node_a had not moved.
+The second attempt also doubled the mirror units (W = scale). In strong inversion a load's
+input-referred share, its threshold sigma times gm over the pair's gm, goes as one over the square
+root of its length and does not depend on its width, so both changes keep the offset: the
+itemization (``python3 model/amp_offset_items.py --corner ss_cold --temp T``) gives 0.237 and
+0.243 mV at -40 and 125 C for A2 and A3, against 0.244 and 0.245 mV before. node_a now sits at
+0.89 V at ss_hot_low_rc and M6 has 0.19 to 0.20 V of Vsd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - Folding sources doubled (dB)
+     - Mirror doubled too (dB)
+   * - tt
+     - 63.8
+     -
+     - 64.2
+   * - ss_cold
+     - 51.6
+     - 58.2
+     - 55.3
+   * - ff_hot_low_supply
+     - 46.5
+     - 54.8
+     - 58.5
+   * - ss_cold_low_rc
+     - 41.0
+     - 56.4
+     - 54.3
+   * - ss_hot_low_rc
+     - 39.0
+     - 35.8
+     - 57.1
+   * - ff_cold_high_rc
+     - 64.9
+     -
+     - 61.6
+   * - ff_hot_high_rc
+     - 71.5
+     -
+     - 66.0
+
+The phase margins stay met with the wider loads: at ff_hot pm_ptat is 59.1 degrees at -40 C
+(59.6 before) and the CTAT loops keep 70.8 degrees or more, and at ss_cold_low_rc, -40 C pm_ctat2
+reads 62.5 degrees (``signoff sim signoff/bandgap.toml loops --corner ff_hot`` and
+``signoff sim benches/crossings.toml loops --corner ss_cold_low_rc``). The least gain margin is
+9.8 dB (first CTAT loop, ss_cold_low_rc, -40 C). The larger capacitances of the wider loads slowed
+the start-up at ss_cold, -40 C past the end of the 220 us record of the start-up bench, which
+therefore runs to 300 us; row settle stays on the pending list.

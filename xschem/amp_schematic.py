@@ -19,8 +19,8 @@ PORTS = [
 UNIT_L = 20
 # first-stage widths scale with the instance parameter scale, which sets the stage current
 TAIL = ("\\{2*scale\\}", 2)
-FOLD = ("\\{5*scale\\}", 16)
-MIRROR = ("\\{0.5*scale\\}", 8)
+FOLD = ("\\{10*scale\\}", 16)
+MIRROR = ("\\{1*scale\\}", 8)
 ZERO_UNITS = 20
 
 
@@ -39,14 +39,15 @@ GROUPS = [
     ] + stack("MT", "tail_n", "vbn", "VSS", "VSS", "nfet_01v8", TAIL[0], TAIL[1],
               "about 56 nA times scale; scale 1.5 for A2, A3 keeps gm over pair area")),
     ("folding sources", stack("MFA", "fold_a", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1],
-                              "W/L scale/64, strongly inverted, headroom at ss, -40 C; "
-                              "A2, A3 0.080 mV at scale 1.5 against 0.095 at 1")
+                              "W/L scale/32, strongly inverted; Vsd 0.54 V leaves M6 0.19 V at ss, "
+                              "1.62 V, 125 C, low R; A2, A3 0.067 to 0.076 mV at scale 1.5")
      + stack("MFB", "fold_b", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], FOLD[1], "matched to MFA")
      + stack("MFD", "fold_gate", "fold_gate", "VDD", "VDD", "pfet_01v8", FOLD[0], 2,
              "short diode at eight times the current, shared by both sides")
      + [("MFR", "nfet_01v8", "\\{2.4*scale\\}", 4, "fold_gate", "vbn", "VSS", "VSS",
          "0.6 uA times scale, folding sources near 75 nA times scale"),
-        ("MFS", "pfet_01v8", 0.5, 20, "fold_sense", "fold_gate", "VDD", "VDD", "twice a folding source"),
+        ("MFS", "pfet_01v8", 1, 20, "fold_sense", "fold_gate", "VDD", "VDD",
+         "1.6 folding sources at scale 1, widened with them"),
         ("MFT", "nfet_01v8", 1.2, 8, "fold_sense", "vbn", "VSS", "VSS", "MFS's final current, about 150 nA"),
         ("MFP", "pfet_01v8", 1, 0.5, "VSS", "fold_sense", "fold_gate", "VDD",
          "pulls fold_gate down after the supply ramp until MFS conducts")]
@@ -58,8 +59,8 @@ GROUPS = [
          "wide so the mirror keeps its Vds, 0.003 to 0.010 mV in A2, A3"),
         ("M9", "nfet_01v8", "\\{64*scale\\}", 1, "node_b", "vcn", "sink_b", "VSS", "matched to M8"),
     ] + stack("MMA", "sink_a", "node_a", "VSS", "VSS", "nfet_01v8", MIRROR[0], MIRROR[1],
-              "strongly inverted, width with the current keeps the pole; A2, A3 0.131 mV at "
-              "scale 1.5 against 0.187 at 1; the kit draws W=0.5 units 1.45 times, W=0.75 1.29 times Pelgrom")
+              "strongly inverted; W = scale holds node_a near 0.89 V at ss, 1.62 V, 125 C, low R, "
+              "where W = scale/2 put M6 in triode; A2, A3 0.120 to 0.128 mV, a share that width leaves")
       + stack("MMB", "sink_b", "node_a", "VSS", "VSS", "nfet_01v8", MIRROR[0], MIRROR[1],
               "matched to MMA")),
     ("start-up pfet pair and steering",
