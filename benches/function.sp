@@ -21,7 +21,9 @@ rmag0 0 mag0 10k
 xbg vdd 0 en slope5 slope4 slope3 slope2 slope1 slope0 mag5 mag4 mag3 mag2 mag1 mag0 vref vbe bandgap
 cload vref 0 10p
 
-.options klu
+* trapezoidal steps collapsed for a minute at ff, 125 C while the disabled macro followed
+* the supply ramp; gear integration takes them in a few hundred points
+.options klu method=gear
 .control
 tran 0.2u 300u
 meas tran vref_mid avg v(vref) from=290u to=300u

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,15 +7,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import sweep as chain
 from benches.measure import (MeasureError, corner_frequency, gain_margin, phase_margin, read_table,
                              tian_loop_gain)
-from benches.trim import FAILED, TOP
+from benches.twopass import environment, run
 
 DECK = ROOT / "benches" / "loops.sp"
 LOOPS = ("ptat", "ctat1", "ctat2")
-# net names of the bench, the top level and the leaf cells: xbg.xcore.ve0
-DEPTH = 2
 
 
 def loop_gain(name):
@@ -28,45 +24,6 @@ def loop_gain(name):
     if not np.allclose(freq, freq2):
         raise MeasureError(f"loop {name}: the two runs have different frequencies")
     return freq, tian_loop_gain(v1, i1, v2, i2)
-
-
-# Every ac analysis solves its operating point again, and under hsa from the start, which
-# took gmin stepping seven times a run. The first deck solves it once; the second starts
-# each of its analyses from that solution through nodesets.
-def decks(deck, header, netlist, state=None):
-    """The bench's circuit with signoff's models and cells, and its control section, for two passes."""
-    lines = deck.read_text().splitlines()
-    try:
-        control = lines.index(".control")
-        end = lines.index(".endc")
-    except ValueError:
-        raise MeasureError(f"{deck}: no .control section") from None
-    includes = [f".include {header}", f".include {netlist}", f".include {TOP}"]
-    circuit = [lines[0]] + includes + [line for line in lines[1:control] if not line.startswith(".include")]
-    first = circuit + [".control", "set num_threads=1", "set filetype=ascii", "op", "write operating_point.raw",
-                       ".endc", ".end"]
-    second = circuit + (chain.nodesets(state) if state else []) + lines[control:end + 1] + [".end"]
-    return first, second
-
-
-def simulate(folder, name, lines):
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    failure = FAILED.search(text)
-    if result.returncode != 0 or failure:
-        raise MeasureError(f"{deck.name} failed, see {log}")
-
-
-def run(folder, header, netlist):
-    first, _ = decks(DECK, header, netlist)
-    simulate(folder, "operating_point", first)
-    state = chain.read_state(folder / "operating_point.raw", DEPTH)
-    _, second = decks(DECK, header, netlist, state)
-    simulate(folder, "loops", second)
 
 
 def main():
@@ -89,12 +46,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = (Path(os.environ[key]).resolve() for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = environment()
         os.chdir(folder)
-        run(folder, header, netlist)
+        run(DECK, folder, header, netlist, "loops")
         main()
-    except KeyError as error:
-        sys.exit(f"loops: {error.args[0]} is not set")
     except MeasureError as error:
         sys.exit(f"loops: {error}")

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Itemize the input offset of the amplifier by device group, with Pelgrom arithmetic.
-
-For every transistor of bandgap_amp a voltage source is put in series with its gate. From the
-amp_offset bench's operating point without mismatch, each source in turn is set to 1 mV, and the
-change of the input-referred offset is that device's sensitivity to its threshold. Times the
-device's threshold sigma from the kit (the only parameter the kit's mismatch moves) it gives the
-device's share; the shares add in quadrature within a group and over the groups.
-
-The kit's header for a corner and temperature is taken from a two-sample signoff run of the
-amp_offset bench, with the mismatch switch off. Run from the work tree after `make netlists`:
-
-    python3 model/amp_offset_items.py --corner ss_cold --temp -40 [--wpair 400 --lpair 4 --scale 1.5]
-
-Without --wpair, --lpair, --scale or --wcap the A2/A3 size of benches/amp_offset.sp is itemized.
-"""
 import argparse
 import os
 import math
@@ -106,7 +91,7 @@ def probed_amp(cells):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="input offset of the amplifier by device group, from each threshold's sensitivity times its Pelgrom sigma (run after make netlists)")
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--temp", type=float, default=-40)
     bench = (ROOT / "benches" / "amp_offset.sp").read_text()

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loops
+from benches import twopass as loops
 from benches.measure import MeasureError
 
 DECK = """loop gain
@@ -55,3 +55,42 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(MeasureError, match="operating_point.sp failed"):
         loops.simulate(tmp_path, "operating_point", ["t", ".end"])
+
+
+def test_amplifier_bench_takes_no_top_level(tmp_path):
+    deck = tmp_path / "amp.sp"
+    deck.write_text(DECK.replace(".include ../spice/bandgap.spice\n", ""))
+    first, _ = loops.decks(deck, Path("h.spice"), Path("c.spice"))
+    assert first[:3] == ["loop gain", ".include h.spice", ".include c.spice"]
+    assert f".include {loops.TOP}" not in first
+
+
+FAKE = """#!/usr/bin/env python3
+import re, sys
+deck = open(sys.argv[-1]).read()
+for path in re.findall(r"^write (\\S+)", deck, re.M):
+    open(path, "w").write("Title: x\\nNo. Variables: 2\\nNo. Points: 1\\nVariables:\\n"
+                          "\\t0\\tv(vref)\\tvoltage\\n\\t1\\tv(xbg.vn)\\tvoltage\\nValues:\\n 0\\t0.6\\n\\t0.67\\n")
+if ".nodeset v(xbg.vn)=0.67" in deck:
+    print("psrr_1k_db = 60.5")
+"""
+
+
+def test_main_prints_the_second_pass(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "ngspice"
+    script.write_text(FAKE)
+    script.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    loops.main(["twopass.py", "benches/psrr.sp"])
+    assert "psrr_1k_db = 60.5" in capsys.readouterr().out
+
+
+def test_main_fails_without_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
+        loops.main(["twopass.py", "benches/psrr.sp"])
