@@ -124,9 +124,69 @@ process and passive pair give the same figures there.
   0.60% with the first-cut amplifier.
 
 A1's first stage was scaled four times and every amplifier's cascodes widened after this run (offset
-attempts 11 to 16 in the failure notes). Of the crossing benches only the loops bench at
-ss_cold_low_rc was run again with that amplifier (``signoff sim benches/crossings.toml loops
---corner ss_cold_low_rc``, commit 32de82c, schematic amplifiers and bias, extracted core). The second CTAT loop there keeps 49.05 degrees at
--40 C against the row's 50 (59.95 degrees at 125 C), so the row misses at this crossing. It is
-listed in the pending list as crossing_pm_ctat2 and has not been mended yet; pm_ptat reads 58.05 and
-pm_ctat1 63.23 degrees there.
+attempts 11 to 16 in the failure notes). The loops bench at ss_cold_low_rc then read 49.05 degrees
+for the second CTAT loop at -40 C, against the row's 50. With A2 and A3 resized for offset
+(failure notes, loops with the larger A2 and A3 pairs) it reads 61.25 degrees there, and 62.5
+degrees with the wider loads below; the case is row pm_ctat2_ss_cold_low_rc of the crossing
+configuration.
+
+Supply rejection and the bias at rest
+-------------------------------------
+
+Row psrr was added to ``make crossings`` after it read 31.6 dB at ff_cold_high_rc (design review
+DR30). The bias's start-up pull-up and then the amplifier's mirror and folding sources were mended
+(failure notes, supply rejection at the fast cold crossing and at the slow crossings with low
+passives). The start-up bench now also prints the start-up currents at rest and the least
+saturation margin of the bias devices at the end of its record. The table gives both on commit
+5868ee6, the design of the clean CI run (``signoff sim benches/crossings.toml psrr --corner C`` and
+``startup``, extracted core; the psrr figures were taken on commit 569c6cc, whose circuit is the
+same).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psrr at 1 kHz
+     - kick into ve1 at rest, worst of -40, 27, 125 C
+     - multiplier start-up at rest
+     - least bias margin
+   * - ss_cold
+     - 55.3 dB
+     - 0.79 pA
+     - 3.7 pA
+     - 56 mV
+   * - ff_hot_low_supply
+     - 58.5 dB
+     - 2.0 pA
+     - 10.2 pA
+     - 52 mV
+   * - ss_cold_low_rc
+     - 54.3 dB
+     - 0.88 pA
+     - 3.6 pA
+     - 47 mV
+   * - ss_hot_low_rc
+     - 57.1 dB
+     - 0.88 pA
+     - 3.6 pA
+     - 47 mV
+   * - ff_cold_high_rc
+     - 61.6 dB
+     - 2.1 pA
+     - 12.7 pA
+     - 59 mV
+   * - ff_hot_high_rc
+     - 66.0 dB
+     - see below
+     - see below
+     - see below
+
+Row psrr holds at least 54.3 dB at every crossing against 45, no start-up or aid conducts more than
+13 pA at rest, and every bias device keeps at least 47 mV of saturation margin. The three crossings
+where psrr or the second CTAT loop once missed are rows of ``signoff/bandgap_crossing.toml``, which
+CI runs. The other benches of ``make crossings`` (amp, function, loops and the trim benches at
+both code ends) were not run again at every crossing on this design. A ``make crossings`` started
+on it finished the amp, function and startup benches at ss_cold (all rows met there) and was
+stopped for time during the loops bench; the loops bench ran at ss_cold_low_rc alone (62.5
+degrees or more), the other crossings' loop margins in the failure notes are from A2 and A3
+before their loads were widened, and the figures in the first table are from the earlier run.

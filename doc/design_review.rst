@@ -2,8 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before any simulation, and nine findings (DR1 to DR9) were kept.
-A second review of the plan added two cases on the trim (TR1 and TR2), and a review after the
-first transistor run added DR10 to DR21. This table gives
+A second review of the plan added two cases on the trim (TR1 and TR2), a review after the
+first transistor run added DR10 to DR21, and a review after the core was drawn added DR22 to DR30,
+the last four from runs on mismatch draws and crossings that CI never runs. This table gives
 each failing case, its severity, the fix in the design, the test or run that covers it, and its
 state today. Runs are named by their ``signoff sim`` or ``signoff run`` command. The figures
 below are from the schematic unless a row names the extracted layout of bandgap_core, which is
@@ -55,12 +56,12 @@ the only drawn cell.
      - The three loops differ about ten times in gain, so one compensation cannot serve them all;
        the CTAT loops cross above their R-node poles.
      - The Miller capacitor, the pair size and a first-stage scale are instance parameters: A1
-       wcap=80 with its first stage scaled four times, A2 wcap=90, A3 wcap=85, with a nulling
-       resistor in the amplifier.
+       wcap=80 with its first stage scaled four times, A2 and A3 with pairs of 400 x 4 at scale 1.5
+       and wcap 120 and 130, with a nulling resistor in the amplifier.
      - rows pm_ptat, pm_ctat1 and pm_ctat2 at -40, 27 and 125 C, ``loops`` bench, which also prints
        each crossover and R-node pole (table below). State: met at every corner and temperature;
-       the least margin is 54.7 degrees (second CTAT loop, ff_hot), ``signoff sim
-       signoff/bandgap.toml loops`` at each corner with offset attempt 16 of the failure notes.
+       the least margin is 59.07 degrees (PTAT loop, ff_hot, -40 C) and the CTAT loops keep 70.8
+       degrees or more (CI run of commit 5868ee6).
    * - DR4
      - serious
      - Complementary pass gates do not conduct at Vbe2 near 0.87 V at ss, -40 C, 1.62 V, which puts
@@ -203,16 +204,14 @@ the only drawn cell.
      - A boost whose describing-function gain exceeds a loop's gain margin makes a limit cycle that
        the ac bench cannot see.
      - Boost gain below each loop's gain margin; gain margins in the loop table.
-     - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs 220
-       us and the enable record 210 us past the edge. State: the gain margins are 12.9 to 18.7 dB
-       over tt, ss_cold and ff_hot (table below, clean CI run of commit 1588388). The boost (about 76 nA past 25 mV, at most 1.9
-       uS) stays below them. A boost of 600 nA made a limit cycle of 3.3 us period in the startup
-       deck; 300 nA did not at tt, -40 C but breaks the rule (slew_boost). Attempt 23's
-       folding-node clamps left the loop figures unchanged at tt (PTAT gain margin 21.0 to 23.8 dB,
-       ``signoff sim signoff/bandgap.toml loops --corner tt``). With A1 at wcap 40 the PTAT gain
-       margin falls to 10.8 dB and pm_ptat to 48.4 degrees at ff_hot, -40 C (``loops --corner
-       ff_hot``), and at wcap 30 the startup deck rings with a period of about 40 us at tt, -40 C
-       (settling attempts 25 and 26).
+     - ``loops`` bench prints gm_ptat_db, gm_ctat1_db and gm_ctat2_db; the startup record runs 300
+       us and the enable record 210 us past the edge. State: the boost was taken out (DR27), so no
+       large-signal gain is left to bound. With A2 and A3 resized the gain margins are 9.99 to 19.3
+       dB over tt, ss_cold and ff_hot (table below, CI run of commit 5868ee6), the least in the first
+       CTAT loop at ff_hot, -40 C, and 9.8 dB at the crossing ss_cold_low_rc. Earlier: a boost of
+       600 nA made a limit cycle of 3.3 us period in the startup deck, and with A1 at wcap 40 the
+       PTAT gain margin fell to 10.8 dB and pm_ptat to 48.4 degrees at ff_hot, -40 C (settling
+       attempts 13 to 15, 25 and 26 of the failure notes).
    * - DR16
      - serious
      - Supply rejection 39.8 dB at 1 kHz at ss_cold, path unknown.
@@ -222,7 +221,8 @@ the only drawn cell.
        now has a 60 pF Miller capacitor (wcap 60) beside its doubled first stage, and row psrr is
        58.9, 63.0 and 65.2 dB at tt, ss_cold and ff_hot, met (``signoff sim signoff/bandgap.toml
        psrr`` at each corner, schematic). The PTAT crossover fell to 4.6 to 9.0 kHz
-       (loop_crossover_budget).
+       (loop_crossover_budget). Today row psrr reads 55.3 dB at worst (ss_cold, CI run of commit
+       5868ee6), and the crossings are covered under DR30.
    * - DR17
      - serious
      - Untrimmed sigma of 2.9 to 3.2% leaves about one part in twenty outside the magnitude range.
@@ -274,13 +274,106 @@ the only drawn cell.
        while I1 and I2 fall, and the Miller capacitors still had to be recharged through the first
        stages; settling stayed at 130 to 136 us at -40 C. None was taken in. The rows are listed
        under DR14.
+   * - DR22
+     - serious
+     - VREF is n (I1 - I2 + m IP), so its 0.1% takes about 8.1 time constants of a CTAT loop and 6.2
+       of the PTAT loop; with crossovers of 11 to 19 kHz at ss_cold, 125 C the linear part alone
+       takes 72 to 88 us.
+     - Crossovers set from settling, about 33 kHz for the PTAT loop and 43 kHz for the CTAT loops
+       at the slowest case, with N_tau / (2 pi fc) in the loop table.
+     - ``loops`` bench; rows settle and settle_enable. State: open, for the settling redesign. The
+       PTAT loop crosses at 11.1 to 21.1 kHz and the CTAT loops at 15.9 to 48.0 kHz (CI run of
+       commit 5868ee6); loop_crossover_budget, settle and settle_enable are on the pending list.
+   * - DR23
+     - serious
+     - The crossovers spread 1.9 times (PTAT) and 2.6 times (CTAT) over corners and temperature,
+       because the first stages take their tails from the beta multiplier.
+     - First stages biased from the core current of their loop, so that each crossover spreads at
+       most 1.3 times.
+     - ``loops`` bench at every corner and temperature. State: open; with A2 and A3 resized the
+       spreads are 1.9 and 3.0 times (same run).
+   * - DR24
+     - serious
+     - The three loops rise one after another and VREF swings between 0.25 and 0.75 V before it
+       settles; each gate net is released through a class-A sink.
+     - Class-AB output sinks, preset Miller plates released by the core-current sense, and A2 and A3
+       with matched dynamics.
+     - startup and enable records of at least 200 us past the edge. State: open; the records run
+       300 and 210 us past the edge, and no class-AB sink or preset is built.
+   * - DR25
+     - serious
+     - A1's phase crosses -180 degrees at 78 to 94 kHz, so a PTAT crossover of 33 kHz leaves no
+       margin at the fastest case.
+     - A shorter first-stage mirror at more current, output stages near 5 us.
+     - ``loops`` bench (phase crossing printed); rows offset_a1, pm_ptat and idd. State: open. The
+       mirror units were widened for headroom (DR30 and the failure notes), which leaves the
+       offset share and lowers the mirror pole by about the square root of two; A1's phase now
+       crosses at 85 to 102 kHz.
+   * - DR26
+     - minor
+     - The fold_sense pull-down and M6's source-drain voltage at ss_cold, -40 C are not printed.
+     - Both printed by the amplifier bench at ss_cold, -40 C.
+     - amplifier bench. State: not printed yet. The sense device MFS was widened with the folding
+       sources and stays at 1.6 times a folding source at scale 1; M6 keeps 0.19 to 0.20 V of Vsd
+       at ss_hot_low_rc, the tightest case found (failure notes, supply rejection at the slow
+       crossings).
+   * - DR27
+     - serious
+     - The slew boost of A2 was on at rest in about one draw in forty when cold: its detector's
+       threshold was a few sigma of its own mismatch, and the boost's current into node_b became
+       an offset that grew towards -40 C. One trimmed part read 113.6 ppm/C at ss_cold, and no
+       slope code brought it under 55 ppm/C.
+     - The boost is taken out (failure notes, the slew boost taken out); the settling redesign
+       replaces it. The aids that are left, the start-up pfet pair and the folding-gate pull-down,
+       and the bias's kick and start-up are held off at rest.
+     - ``amp_rest`` bench: the offset of each amplifier size against a bench copy with the aids'
+       gates tied off, rows rest_offset_a1 and rest_offset_a23 over CI's 20 draws at three corners
+       and three temperatures; rows kick_rest, startup_rest and bias_margin at the end of the
+       start-up record; ``make draws`` over 200 draws at tt and ss_cold and 30 trimmed parts per
+       corner (``doc/draws.rst``). State: with the boost put back in a scratch copy, the bench read
+       1.33 mV on one A2-sized draw and 0.50 and 0.13 mV on two A1-sized draws of 100 at tt,
+       -40 C (seed 5), and about 1 uV on the others. Without it the largest at-rest offset is
+       82 nV over the 200 draws of ``make draws`` against 20 and 35 uV; the kick carries at most
+       2.3 pA and the start-up 12 pA at rest (CI run of commit 5868ee6).
+   * - DR28
+     - minor
+     - The procedure gives the whole VREF residue at 27 C to I2, whose value-to-slope ratio is about
+       -358 K, so it adds slope to PTAT-shaped and constant errors instead of removing it.
+     - The model's error budget and a minimum-variance slope estimate.
+     - model tests and its Monte Carlo. State: not covered until the model is built (pending list);
+       the trimmed parts of ``make draws`` show how far the present procedure goes.
+   * - DR29
+     - serious
+     - The A2 and A3 offset read 0.364 to 0.386 mV sigma over forty draws that CI never runs, against
+       0.35 mV; CI's twenty draws sat low.
+     - A2 and A3 with pairs of 400 x 4 (1600 um2) at first-stage scale 1.5, itemized by device
+       group (failure notes, A2 and A3 offset over 200 draws): pair 0.193, mirror 0.120 to 0.128,
+       folding sources 0.067 to 0.076 mV at ss_cold, 0.237 to 0.243 mV in all.
+     - row offset_a23; ``make draws`` over 200 draws at tt and ss_cold. State: 0.219 to 0.228 mV
+       sigma over 200 draws at -40, 27 and 125 C, 0.249 mV with the 95% confidence factor of 1.09,
+       against 0.35 (``doc/draws.rst``); A1 reads 0.105 to 0.109 mV there. With the measured
+       sigma the A2 and A3 lines of the drift budget fall from 4.2 and 3.2 ppm/C to 2.7 and 2.1
+       ppm/C (12 and 9 ppm/C per mV).
+   * - DR30
+     - serious
+     - Row psrr read 31.6 dB at ff, 1.98 V, -40 C with high resistors and capacitors: the bias's
+       start-up node su sat at 0.53 V and a start-up device drew a current that followed VDD.
+     - A weaker start-up pull-up in the bias (failure notes, supply rejection at the fast cold
+       crossing). ``make crossings`` then found 39.0 and 41.0 dB at ss, 1.62 V with low resistors
+       and capacitors at 125 and -40 C, where the amplifiers' pfet cascodes sat in triode; the
+       mirror and folding sources were widened (failure notes, supply rejection at the slow
+       crossings).
+     - psrr in ``make crossings`` (``doc/crossings.rst``); rows psrr_ff_cold_high_rc and
+       psrr_slow_low_rc of ``signoff run signoff/bandgap_crossing.toml``; rows kick_rest,
+       startup_rest and bias_margin. State: psrr is 54.3 dB or more at every crossing and 55.3 dB or
+       more at the three corners (CI run of commit 5868ee6).
 
 Loop crossovers and R-node poles
 --------------------------------
 
-From the loops bench of the clean CI run of commit 1588388 at tt (schematic amplifiers and bias
-with the extracted core, A1's first stage scaled four times). The R-node pole is the corner of the
-gate-to-node transfer in the voltage-injection run of each CTAT loop.
+From the loops bench of the clean CI run of commit 5868ee6 at tt (schematic amplifiers and bias
+with the extracted core). The R-node pole is the corner of the gate-to-node transfer in the
+voltage-injection run of each CTAT loop.
 
 .. list-table::
    :header-rows: 1
@@ -290,23 +383,22 @@ gate-to-node transfer in the voltage-injection run of each CTAT loop.
      - 27 C
      - 125 C
    * - PTAT (A1)
-     - 17.2 kHz, 64.4 deg
-     - 14.9 kHz, 66.2 deg
-     - 13.4 kHz, 66.8 deg
+     - 16.9 kHz, 63.3 deg
+     - 14.8 kHz, 65.8 deg
+     - 13.4 kHz, 66.7 deg
    * - first CTAT (A2, node r1)
-     - 36.7 kHz, 68.5 deg, 238 kHz
-     - 29.1 kHz, 71.0 deg, 234 kHz
-     - 21.9 kHz, 73.1 deg, 221 kHz
+     - 39.5 kHz, 75.2 deg, 139 kHz
+     - 30.6 kHz, 79.3 deg, 137 kHz
+     - 22.4 kHz, 81.8 deg, 129 kHz
    * - second CTAT (A3, node sense)
-     - 36.9 kHz, 58.9 deg, 138 kHz
-     - 29.7 kHz, 62.2 deg, 137 kHz
-     - 23.0 kHz, 65.2 deg, 130 kHz
+     - 32.5 kHz, 74.2 deg, 83 kHz
+     - 25.3 kHz, 78.8 deg, 83 kHz
+     - 19.0 kHz, 81.5 deg, 79 kHz
 
-Every R-node pole stays above three times its crossover at tt, ss_cold and ff_hot; the closest is the sense
-node at ss_cold, -40 C (100 kHz against 29.4 kHz). Over the three corners the PTAT loop
-crosses at 11.2 to 21.5 kHz and the CTAT loops at 17.9 to 47.0 kHz, so the PTAT loop stays below
-the 30 kHz of the loop budget. The lowest phase margin is 54.7 degrees (second CTAT loop, ff_hot,
--40 C).
+Every R-node pole stays above twice its crossover at tt, ss_cold and ff_hot; the closest is the
+sense node at ss_cold, -40 C (58.4 kHz against 26.4 kHz), which the larger A3 pair lowered from
+101.6 kHz. Over the three corners the PTAT loop crosses at 11.1 to 21.1 kHz and the CTAT loops at
+15.9 to 48.0 kHz. The lowest phase margin is 59.07 degrees (PTAT loop, ff_hot, -40 C).
 
 Gain margins
 ------------
@@ -321,22 +413,21 @@ From the loops bench of the same CI run at each corner, in dB, at -40, 27 and 12
      - ss_cold
      - ff_hot
    * - PTAT (A1)
-     - 15.4, 17.1, 18.4
-     - 16.1, 17.6, 18.7
-     - 14.6, 16.4, 17.8
+     - 16.7, 17.9, 18.8
+     - 17.3, 18.5, 19.3
+     - 15.8, 17.1, 18.1
    * - first CTAT (A2)
-     - 13.2, 15.0, 17.1
-     - 13.4, 15.2, 17.1
-     - 12.9, 14.9, 17.1
+     - 10.1, 11.8, 13.8
+     - 10.2, 11.8, 13.8
+     - 10.0, 11.7, 13.8
    * - second CTAT (A3)
-     - 13.5, 15.4, 17.1
-     - 14.1, 15.8, 17.5
-     - 12.9, 14.9, 16.8
+     - 11.9, 13.5, 15.2
+     - 12.9, 13.9, 15.4
+     - 11.6, 13.2, 15.0
 
-The CTAT loops have the least margin when cold, 12.9 dB (4.4 times) at the worst. Against about
-0.9 uS of first stage this bounds a boost's describing-function gain near 4.0 uS, so a 25 mV
-threshold allows about 160 nA. A boost of 600 nA past 25 mV made a limit cycle in the startup
-deck (failure notes).
+The CTAT loops have the least margin when cold, 9.99 dB (3.2 times) at the worst, against 12.9 dB
+with the smaller A2 and A3: above the nulling zero of the larger Miller capacitors their loop gain
+stays flat to the phase crossing. No large-signal aid is left whose gain these margins must bound.
 
 
 Layout of bandgap_core

@@ -1535,3 +1535,54 @@ reads 62.5 degrees (``signoff sim signoff/bandgap.toml loops --corner ff_hot`` a
 9.8 dB (first CTAT loop, ss_cold_low_rc, -40 C). The larger capacitances of the wider loads slowed
 the start-up at ss_cold, -40 C past the end of the 220 us record of the start-up bench, which
 therefore runs to 300 us; row settle stays on the pending list.
+
+CI's CPU time after the at-rest rows
+------------------------------------
+
+The clean CI run of commit 5868ee6 took 21 min 11 s and 2.15 CPU-hours on 8 cores (``/usr/bin/time
+-v bash .ci/run``), against the aim of 2 CPU-hours, with the at-rest rows, the start-up bench at
+27 C and the crossing configuration added. Its run folders showed where the time went, and these
+changes were made, each checked against the figures it replaced:
+
+#. Each group of a temperature sweep after the first now starts from the straight line through the
+   last two solutions, taken to its middle, so a group can span 40 C with no point more than 20 C
+   from its start. A sweep takes four decks instead of eight, and 27 C is solved inside it. The
+   trim bench at ss_cold fell from 233 to 182 s of CPU time for two samples and the core bench at
+   tt from 216 to 134 s, with the same figures to 0.001 ppm/C (``signoff sim
+   signoff/bandgap.toml trim --corner ss_cold --samples 2``, and core at tt, old and new code run
+   side by side).
+#. The trim bench's first state is solved at 27 C. From a solution at the corner's 125 C each
+   reading at 27 C took gmin stepping again, 130 s of run 1 at ff_hot; two samples at ff_hot now
+   take 171 s with the same figures.
+#. Every ac analysis solved its operating point again under hsa, with gmin stepping, seven times
+   a run in the loops bench. The loops, psrr, noise, line and amplifier benches now run in two
+   passes, the operating point once and then their analyses from it through nodesets
+   (``benches/twopass.py``). The loops bench at ss_cold fell from 307 to 83 s for its three
+   temperatures, and line, psrr and noise at tt from 167 to 136 s, with the same figures.
+#. The function bench at ff_hot took about ten minutes: while the disabled macro followed the
+   supply ramp, the trapezoidal steps collapsed to 2,379 points between 6.5 and 7.5 us with no
+   oscillation in any node. With gear integration the same deck reaches 7.6 us in 220 points and
+   40 s, and VREF at codes 32 reads the same to 10 uV at tt, ss_cold and ff_hot.
+
+A trimmed part over the drift limit in make draws
+-------------------------------------------------
+
+Of the thirty draws of ``make draws`` (seed 1, draws 10001 to 10030) one part misses: draw 10027
+reads 30.7 ppm/C at tt and 34.3 ppm/C at ss_cold with the insertion at 27 C, and 37.0 and
+40.5 ppm/C with the insertion at 26.5 C (``doc/draws.rst``). Its untrimmed VREF is a straight line
+that falls 2.4 mV from -40 to 125 C at tt (24 ppm/C) with almost no bow, while its VREF at 27 C
+lies only 1.4 mV from the design value and its VBE 0.09 mV from it. The procedure therefore
+chose slope code 33, the nominal die's own, and the trimmed curve kept the slope: it falls 3.1 mV
+from -40 to 125 C at tt.
+
+The untrimmed sweep of that draw was run again with the pnp mismatch switched off
+(``sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is`` and ``_bf`` at 0 in copies of its chain decks,
+signoff's start-up file, the draw's own header). VREF then moved 0.50 mV from -40 to 125 C
+against 2.43 mV, while its value at 27 C changed by only 0.13 mV; with the resistor mismatch
+switched off instead it still moved 1.21 mV. The cause is the pnp draw: in the kit's model one draw moves both IS and XTI of a
+unit, and an XTI error bends Vbe by (k/q) dXTI T ln(T / 300 K), which is zero at 27 C and nearly
+linear across the range (design review DR1). No reading at 27 C sees it, and the budget's 2 ppm/C
+sigma for it is too small for this draw. It is not mended here. The remedies are more pnp units in
+Q1 and Q2 (the array is drawn as an 8 x 8 square), the model's error budget, which states the pnp
+share from the kit's coefficients (design review DR28), and the second insertion at 125 C that the
+specification plans for later work.

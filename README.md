@@ -47,54 +47,56 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 ## Results
 
 "CI" below is the `signoff run signoff/bandgap.toml` of `.ci/run` on a clean clone of commit
-90e84fc, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
+5868ee6, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
 pending list. Every bench in it simulates the extracted bandgap_core with the other cells as
-schematics. The clean run of the commit before, 1588388, gave the same figures.
+schematics. "Draws" is `make draws` on the same design (`doc/draws.rst`), with mismatch draws that
+CI never runs.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
-| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.6021 V | tt | CI | met |
-| function, VREF at codes 32 | 0.570 to 0.630 V | 0.6021 to 0.6027 V | all corners | CI | met |
-| drift, after trim, box | at most 35 ppm/C | 15.7 ppm/C (medians 6.1, 9.9, 4.8) | ff_hot sample 3 | CI | met |
-| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 21.8 ppm/C (medians 9.8, 12.4, 7.1) | ss_cold sample 1 | CI | met |
-| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 22.1 ppm/C (medians 4.5, 7.0, 6.5) | ff_hot sample 3 | CI | met |
-| drift_stretch | at most 15 ppm/C | 15.7 ppm/C, 1 of 30 samples over | ff_hot sample 3 | CI | stretch |
-| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5995 to 0.6006 V | all samples | CI | met |
-| spread_untrimmed, sigma over mean | printed | 0.43 to 0.45% | all corners | CI | stretch |
-| line, 1.62 to 1.98 V at dc | at most 2 mV | 0.34 mV (tt 0.22, ss_cold 0.11) | ff_hot | CI | met |
-| psrr at 1 kHz, 10 pF | at least 45 dB | 50.2 dB | ss_cold | CI | met |
-| idd | at most 70 uA | 42.8 uA | tt | CI | met |
-| settle, after a 10 us ramp | at most 50 us | 99.9 to 144.4 us | ss_cold, 125 C | CI | pending |
-| settle_enable, after EN | at most 50 us | 69.4 to 105.5 us | ss_cold, -40 C | CI | pending |
-| pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 54.7 deg (second CTAT) | ff_hot, -40 C | CI | met |
-| noise, 10 Hz to 100 kHz, estimate from .noise | printed | 379 to 421 uV rms | all corners | CI | stretch |
-| offset_a1, sigma of 20 | at most 0.2 mV | 0.155 to 0.170 mV | ss_cold, 27 C | CI | met |
-| offset_a23, sigma of 20 | at most 0.35 mV | 0.244 to 0.261 mV | ss_cold, 27 C | CI | met |
-| amp_pfet_share | at most 0.5% | 0.17% | ss_cold, -40 C | CI | met |
-| amp_idd, A1's size | at most 7 uA | 6.59 uA | tt | CI | met |
+| function_tt, VREF at codes 32 | 0.594 to 0.606 V | 0.6020 V | tt | CI | met |
+| function, VREF at codes 32 | 0.570 to 0.630 V | 0.6020 to 0.6026 V | all corners | CI | met |
+| drift, after trim, box | at most 35 ppm/C | 21.2 ppm/C | ff_hot sample 6 | CI | met |
+| drift_insert_low, trim at 26.5 C | at most 35 ppm/C | 24.1 ppm/C | ss_cold sample 8 | CI | met |
+| drift_insert_high, trim at 27.5 C | at most 35 ppm/C | 27.6 ppm/C | ff_hot sample 6 | CI | met |
+| drift_stretch | at most 15 ppm/C | 21.2 ppm/C | ff_hot sample 6 | CI | stretch |
+| vref_trimmed, at 27 C | 0.5985 to 0.6015 V | 0.5994 to 0.6006 V | all samples | CI | met |
+| spread_untrimmed, sigma over mean | printed | 0.43% | all corners | CI | stretch |
+| line, 1.62 to 1.98 V at dc | at most 2 mV | 0.05 mV | every corner | CI | met |
+| psrr at 1 kHz, 10 pF | at least 45 dB | 55.3 dB | ss_cold | CI | met |
+| psrr at the crossings | at least 45 dB | 54.3 dB | ss, 1.62 V, -40 C, low R and C | crossing configuration | met |
+| idd | at most 70 uA | 42.6 uA | tt | CI | met |
+| settle, after a 10 us ramp | at most 50 us | 153.2 to 244.3 us | ss_cold, -40 C | CI | pending |
+| settle_enable, after EN | at most 50 us | 65.5 to 111.9 us | ss_cold, -40 C | CI | pending |
+| pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 59.07 deg (PTAT) | ff_hot, -40 C | CI | met |
+| pm_ctat2 at the slow cold crossing with low R and C | at least 50 deg | 62.5 deg | ss_cold_low_rc | crossing configuration | met |
+| noise, 10 Hz to 100 kHz, estimate from .noise | printed | 375 to 400 uV rms | all corners | CI | stretch |
+| offset_a1, sigma of 20 | at most 0.2 mV | 0.097 to 0.099 mV | ss_cold | CI | met |
+| offset_a23, sigma of 20 | at most 0.35 mV | 0.219 to 0.231 mV | ss_cold | CI | met |
+| offset_a23, sigma of 200 | at most 0.35 mV with its confidence factor | 0.219 to 0.228 mV, 0.249 mV bound | tt and ss_cold | Draws | met |
+| rest_offset_a1, rest_offset_a23, offset the aids add at rest | at most 0.02 and 0.035 mV | 16 and 53 nV | ss_cold, 125 C | CI | met |
+| kick_rest, startup_rest, start-up currents at rest | at most 2 and 5 nA | 2.3 and 12 pA | ff_hot, 125 C | CI | met |
+| bias_margin, least saturation margin of the bias | at least 0 V | 50 mV | ff_hot, -40 C | CI | met |
+| amp_pfet_share | at most 0.5% | 0.11% | ss_cold, -40 C | CI | met |
+| amp_idd, A1's size | at most 7 uA | 6.12 uA | tt | CI | met |
 | headroom, gate nets at codes 0 and 63 | at least 0.25 V | 0.301 V (g1) | ss_cold, -40 C | CI | met |
 | headroom, r2_drive at code 0 | at most 0.91 V | 0.848 V | ss_cold, -40 C | CI | met |
 | core_dvbe, core alone | 71.1 to 74.1 mV | 72.56 to 72.66 mV | all corners | `signoff run signoff/bandgap_core.toml` | met |
 | model_agreement | at most 1 mV | no model yet | | | pending |
 
-Medians are given for tt, ss_cold and ff_hot in that order, over 10 samples each. Row line is now
-read from a dc sweep of the supply; the transient reading of earlier runs (6.0 mV at ss_cold in the
-CI run of commit aca0bf7) measured the slow start-up instead. At the crossing of ss with low
-resistors and capacitors, -40 C, the second CTAT loop keeps 49.05 degrees against 50 with the
-scaled amplifier (crossing_pm_ctat2 in the pending list). The full list of what is open is
-`signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons, and
-`doc/crossings.rst` the runs at the crossings of the supply, temperature and process ranges.
+The crossing configuration (`signoff run signoff/bandgap_crossing.toml`) holds the crossings of
+the supply, temperature and process ranges where a row once missed: supply rejection at ff, 1.98 V,
+-40 C with high resistors and capacitors, and at ss, 1.62 V with low ones at both temperature ends,
+and the second CTAT loop's margin at ss, 1.62 V, -40 C with low ones. The full list of what is
+open is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give the reasons,
+`doc/crossings.rst` the runs at the crossings and `doc/draws.rst` the runs on draws that CI never
+runs.
 
-The last clean run, of commit 17dd7aa (tests and docs changed since 90e84fc), also ended SIGNOFF
-OPEN (exit 0) and took 26 min 21 s of wall time and 2.79 CPU-hours of user and system time
-(`/usr/bin/time -v`, 8 cores). That of commit 90e84fc took 25 min 19 s and 2.76 CPU-hours, and
-that of commit 1588388 22 min 44 s and 2.38 CPU-hours,
-against the aim of 30 minutes and 2 CPU-hours. The wall time is met and the CPU time is not
-(run_time in `signoff/pending`): half of it is the trim bench's 30 samples, whose every sweep
-point is a cold operating point under the kit's compatibility mode. The run of 1588388 ended
-SIGNOFF FAIL, because the trim_high bench at ss_cold lost its sweep to a false solution at 60 and
-70 C under the KLU solver; commit 90e84fc runs such a deck again on the sparse solver, which it
-did once in its own run.
+The clean CI run of commit 5868ee6 took 21 min 11 s of wall time and 2.15 CPU-hours of user and
+system time (`/usr/bin/time -v`, 8 cores), against the aim of 30 minutes and 2 CPU-hours. Its
+function bench at ff_hot took about ten minutes of it, where the trapezoidal steps collapsed while
+the disabled macro followed the supply ramp; that bench now integrates with gear, and four more
+benches solve their operating point once (run_time in `signoff/pending`).
 
 ## Building and checking
 
@@ -104,9 +106,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is on the pen
 
     make typical    # the whole macro at typical, bench by bench, printing each row
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+    make draws      # 200 amplifier draws and 30 trimmed parts per corner that CI never runs, into doc/draws.rst
     make layout     # bandgap_core drawn by Magic into build/layout
     make plot       # doc/bandgap_core.png from that layout, with KLayout's Python module
-    make test       # unit tests, then signoff run on the core's layout and on the macro
+    make test       # unit tests, then signoff run on the core's layout, the crossings and the macro
 
 Both make their own Python environment in `build/venv` (numpy, pytest) and build the netlists
 from the xschem schematics first. `.ci/run` installs what is missing and calls `make test`.
@@ -115,9 +118,9 @@ from the xschem schematics first. `.ci/run` installs what is missing and calls `
 |---|---|
 | xschem/ | the five leaf schematics; `trim_string.py` writes the two trim cells |
 | spice/ | the hand-written top level, wiring only |
-| benches/ | ngspice decks, the command benches (trim, core), the sweep chains and the measurement code; `crossings.toml` adds the crossing corners |
+| benches/ | ngspice decks, the command benches (trim, core, amp_rest, loops), the two-pass runner of the decks whose analyses each solve an operating point, the sweep chains, the measurement code and the record of `make draws`; `crossings.toml` adds the crossing corners |
 | model/ | the trim procedure and its design values, fitted at typical by `fit_trim.py` |
 | layout/ | the Magic script that draws bandgap_core and the script of its picture |
-| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
+| signoff/ | the configurations of the macro, of its crossings and of the drawn core, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | doc/ | the design review table, the failure notes and the crossings |
