@@ -21,7 +21,7 @@ TRIM_ROWS = {"drift": "trimmed.txt", "drift_insert_low": "trimmed_insert_low.txt
 # one-sided 95% bound of a sigma estimated from n draws
 CONFIDENCE_Z = 1.6449
 WHERE = re.compile(r"(?P<corner>\w+)(?: temp=(?P<temp>-?[\d.]+))?(?:,? sample (?P<sample>\d+))?"
-                   r"(?:, sigma of (?P<count>\d+) samples)?")
+                   r"(?:, (?P<statistic>sigma|sigma/mean|mean|3sigma) of (?P<count>\d+) samples)?")
 
 
 def limits(config=CONFIG):
@@ -60,7 +60,8 @@ def read_values(path):
                 raise MeasureError(f"{path}:{number}: cannot read {record['where']!r} = {record['value']!r}")
             temp = float(match["temp"]) if match["temp"] else None
             sample = int(match["sample"]) if match["sample"] else None
-            count = int(match["count"]) if match["count"] else None
+            # a sigma's sample count; the other statistics of a row are not read here
+            count = int(match["count"]) if match["statistic"] == "sigma" else None
             rows.append((record["row"], match["corner"], temp, sample, count, value))
     if not rows:
         raise MeasureError(f"{path}: empty")
@@ -200,7 +201,8 @@ def render(amplifier, trim, seed, commit, times):
     ]
     lines += table(["Row", "Corner", "Parts", "Median", "Sigma", "Range"], figures)
     if parts:
-        lines += ["Parts over the drift limit:", ""] + [f"- {part}" for part in parts] + [""]
+        lines += ["Parts over the drift limit, whose causes are given in the failure notes:", ""]
+        lines += [f"- {part}" for part in parts] + [""]
     else:
         lines += ["No part exceeds 35 ppm/C in any of the three drift rows.", ""]
     lines += ["Run time", "--------", "", *table(["Run", "Wall (s)", "CPU (s)"], times)]

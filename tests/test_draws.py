@@ -66,10 +66,11 @@ def test_shape_rejects_a_falling_axis():
 def test_values_read(tmp_path):
     write_values(tmp_path, [("offset_a23", "tt temp=-40, sigma of 200 samples", 0.3),
                             ("rest_offset_a23", "ss_cold temp=125 sample 7", -0.001),
-                            ("drift", "ff_hot sample 3", 12.5)])
+                            ("drift", "ff_hot sample 3", 12.5),
+                            ("spread_untrimmed", "tt, sigma/mean of 30 samples", 0.0048)])
     rows = draws.read_values(tmp_path / "spec" / "values.csv")
     assert rows == [("offset_a23", "tt", -40.0, None, 200, 0.3), ("rest_offset_a23", "ss_cold", 125.0, 7, None, -0.001),
-                    ("drift", "ff_hot", None, 3, None, 12.5)]
+                    ("drift", "ff_hot", None, 3, None, 12.5), ("spread_untrimmed", "tt", None, None, None, 0.0048)]
 
 
 @pytest.mark.parametrize("text", ["", "row,where,value\n", "row,where,value\ndrift,tt sample 1,abc\n",
