@@ -177,12 +177,15 @@ same).
      - 59 mV
    * - ff_hot_high_rc
      - 66.0 dB
-     - see below
-     - see below
-     - see below
+     - 2.1 pA
+     - 12.7 pA
+     - 59 mV
 
 Row psrr holds at least 54.3 dB at every crossing against 45, no start-up or aid conducts more than
-13 pA at rest, and every bias device keeps at least 47 mV of saturation margin. The three crossings
+13 pA at rest, and every bias device keeps at least 47 mV of saturation margin. The rows on the
+rest state carry their own temperatures, so the cold and hot variants of one process and passive
+pair read the same there. Row settle reads 152 to 244 us at the crossings, as at the locked
+corners (pending list). The three crossings
 where psrr or the second CTAT loop once missed are rows of ``signoff/bandgap_crossing.toml``, which
 CI runs. The other benches of ``make crossings`` (amp, function, loops and the trim benches at
 both code ends) were not run again at every crossing on this design. A ``make crossings`` started

@@ -251,7 +251,11 @@ the only drawn cell.
        CPU time per sample at tt with a nodeset on every net, about 240 s with the nonlinear
        nets alone, and 141 s with KLU and the 10 C grid; only the first operating point of a run
        takes gmin stepping. The clean CI run of commit 17dd7aa took 26 min 21 s and 2.79
-       CPU-hours on 8 cores: the wall time is met, the CPU time is not (run_time).
+       CPU-hours on 8 cores. Since then each later sweep group starts from the line through the
+       last two solutions, so a sweep takes four decks; the trim bench's first state is solved at
+       27 C; the decks whose analyses each solved an operating point run in two passes; and the
+       function bench integrates with gear (failure notes, CI's CPU time after the at-rest rows).
+       The clean CI run of commit 9acf9d0 took 17 min 29 s and 1.80 CPU-hours, met.
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.
