@@ -2,7 +2,6 @@
 import argparse
 import fnmatch
 import itertools
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import sweep as chain
 from benches.net_case import NetlistError, joined_lines
-from benches.trim import FAILED, BenchError
+from benches.trim import FAILED, BenchError, signoff_environment
 
 TOP = ROOT / "spice" / "bandgap.spice"
 AMPLIFIER = "bandgap_amp"
@@ -165,23 +164,7 @@ def probe(size, instance, model):
 
 class Bench:
     def __init__(self, aids):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise BenchError("not set: " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        for path in (self.header, self.netlist, TOP):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        seed = os.environ.get("SIGNOFF_SEED", "")
-        self.label = f"{corner} sample {seed}" if seed else corner
+        self.header, self.netlist, self.folder, self.vdd, self.label = signoff_environment()
         cells = self.netlist.read_text()
         self.sizes = amplifier_sizes(TOP.read_text())
         self.devices = transistors(subcircuit(cells, AMPLIFIER))

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from benches import sweep as chain
 from benches.measure import (MeasureError, bow_drift_ppm, box_drift_ppm, log_slope_ppm, read_table,
                              vbe_exponent)
-from benches.trim import FAILED, SWEEP_POINTS, BenchError, alter_lines, code_lines
+from benches.trim import FAILED, SWEEP_POINTS, BenchError, alter_lines, code_lines, signoff_environment
 from model import trim as procedure
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=42"
@@ -53,16 +52,10 @@ VARIANTS = {
     "mos": ".param " + " ".join(f"{switch}=0" for switch in NOT_MOS),
 }
 
+
 class Core:
     def __init__(self):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise BenchError("not set: " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header, self.netlist, self.folder, self.vdd, _ = signoff_environment()
         self.state = {}
 
     def simulate(self, name, title, commands, state, variant):
@@ -121,6 +114,7 @@ class Core:
         columns = self.read(name, 1)
         return [float(column[0]) for column in columns]
 
+
 def design_values(core):
     """the procedure's design values, fitted by model/fit_trim.py's rule to this core at
     mid-scale codes with mismatch off, so that no amplifier offset of the macro enters"""
@@ -137,6 +131,7 @@ def design_values(core):
                                     *fit_trim.tap_tables(), offset)
     return values, bow_drift_ppm(temps, vref), offset
 
+
 def trimmed(core, variant, values):
     """one insertion at 27 C: read VREF and VBE, choose SLOPE, read again, choose MAG, then sweep"""
     nominal = procedure.NOMINAL_CODE
@@ -149,6 +144,7 @@ def trimmed(core, variant, values):
 
     columns = core.sweep(f"{variant}_run3", variant, alter_lines(slope, mag, core.vdd))
     return columns, slope, mag, vref
+
 
 def main():
     core = Core()
@@ -174,6 +170,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
 
 if __name__ == "__main__":
     try:

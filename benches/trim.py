@@ -74,25 +74,30 @@ def alter_lines(slope, mag, vdd):
     return [f"alter v{net(port)} dc={level}" for port, level in levels.items()]
 
 
+def signoff_environment():
+    """header, netlist, run folder, supply and label that signoff gives a command bench"""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(key)]
+    if missing:
+        raise BenchError("not set: " + " ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return header, netlist, folder, vdd, f"{corner} sample {seed}" if seed else corner
+
+
 class Bench:
     def __init__(self):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise BenchError("not set: " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        for path in (self.header, self.netlist, TOP):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        seed = os.environ.get("SIGNOFF_SEED", "")
-        self.label = f"{corner} sample {seed}" if seed else corner
+        self.header, self.netlist, self.folder, self.vdd, self.label = signoff_environment()
         self.state = {}
 
     def write_deck(self, name, title, commands, state, options=chain.OPTIONS):
