@@ -369,8 +369,10 @@ the only drawn cell.
        crossings).
      - psrr in ``make crossings`` (``doc/crossings.rst``); rows psrr_ff_cold_high_rc and
        psrr_slow_low_rc of ``signoff run signoff/bandgap_crossing.toml``; rows kick_rest,
-       startup_rest and bias_margin. State: psrr is 54.3 dB or more at every crossing and 55.3 dB or
-       more at the three corners (CI run of commit 5868ee6).
+       startup_rest and bias_margin. State: psrr is 54.3 dB or more at every crossing (runs in
+       ``doc/crossings.rst``) and 55.3 dB or more at the three corners (CI run of commit 5868ee6);
+       at every crossing the start-up currents at rest stay under 13 pA and the bias keeps at least
+       47 mV of saturation margin.
 
 Loop crossovers and R-node poles
 --------------------------------

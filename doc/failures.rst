@@ -1053,22 +1053,6 @@ ss at -40 C included.
 Row psrr before and after the change, at 1 kHz, extracted core (``signoff sim
 benches/crossings.toml psrr --corner CORNER``):
 
-The slew boost taken out
-------------------------
-
-Design review DR27: the boost's detector compared a copy of half its tail against a sink of 0.7 of
-it, through devices of 2 to 4 um2 carrying tens of nanoamperes. At -40 C that threshold lay only a
-few sigma of the devices' own mismatch from the rest state, so about one amplifier in forty turned
-its boost on at rest (the A2/A3 draw at 3.66 mV above). A boost that conducts at rest adds a
-current into node_b that moves with temperature, an offset that no trim at one temperature
-reaches. The boost was removed from the amplifier (commit 008198b); the settling plan replaces it
-with class-AB sinks and preset Miller plates, and rows settle and settle_enable stay pending until
-then.
-
-Without the boost, with the amplifier of the next section (``signoff sim signoff/bandgap.toml
-startup enable --corner C -j 2`` at each corner, schematic amplifiers and bias, extracted core),
-against the boost-era figures of the clean CI runs of commits 1588388 and 90e84fc:
-
 .. list-table::
    :header-rows: 1
 
@@ -1195,6 +1179,32 @@ at 125 C, and row settle reads 193.2 and 149.9 us (``signoff sim signoff/bandgap
 --corner ss_cold``, extracted core). The settling figure of the same commit without the change was
 not run, so whether the weaker pull-up moved it from the 137.3 us of the pending list is not known.
 
+The bias bench above took about 80 s a run and hung once, so its reads of the rest state were
+moved to the end of the start-up bench's record, which CI already runs at each corner; rows
+kick_rest, startup_rest and bias_margin take their figures from there at -40, 27 and 125 C, and
+``benches/bias.sp`` was removed. In the clean CI run of commit 5868ee6 the start-up bench took 86 s
+at ss_cold, 125 C.
+
+The slew boost taken out
+------------------------
+
+Design review DR27: the boost's detector compared a copy of half its tail against a sink of 0.7 of
+it, through devices of 2 to 4 um2 carrying tens of nanoamperes. At -40 C that threshold lay only a
+few sigma of the devices' own mismatch from the rest state, so about one amplifier in forty turned
+its boost on at rest (the A2/A3 draw at 3.66 mV above). A boost that conducts at rest adds a
+current into node_b that moves with temperature, an offset that no trim at one temperature
+reaches. The boost was removed from the amplifier (commit 008198b); the settling plan replaces it
+with class-AB sinks and preset Miller plates, and rows settle and settle_enable stay pending until
+then.
+
+Without the boost, with the amplifier of the next section (``signoff sim signoff/bandgap.toml
+startup enable --corner C -j 2`` at each corner, schematic amplifiers and bias, extracted core),
+against the boost-era figures of the clean CI runs of commits 1588388 and 90e84fc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - settle at -40, 125 C (us)
      - settle_enable at -40, 125 C (us)
    * - tt
