@@ -255,7 +255,8 @@ the only drawn cell.
        last two solutions, so a sweep takes four decks; the trim bench's first state is solved at
        27 C; the decks whose analyses each solved an operating point run in two passes; and the
        function bench integrates with gear (failure notes, CI's CPU time after the at-rest rows).
-       The clean CI run of commit 9acf9d0 took 17 min 29 s and 1.80 CPU-hours, met.
+       The clean CI runs of commits 9acf9d0 and c2ba222 took 17 min 29 s and 1.80 CPU-hours,
+       and 16 min 25 s and 1.69 CPU-hours, met.
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.

@@ -47,7 +47,7 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 ## Results
 
 "CI" below is the `signoff run signoff/bandgap.toml` of `.ci/run` on a clean clone of commit
-9acf9d0, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
+c2ba222, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
 pending list. The clean run of commit 5868ee6, the same circuit before four benches were moved
 to two passes, gave the same rows to the digits shown. Every bench simulates the extracted
 bandgap_core with the other cells as schematics. "Draws" is `make draws` on commit 5868ee6
@@ -93,9 +93,10 @@ open is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give t
 `doc/crossings.rst` the runs at the crossings and `doc/draws.rst` the runs on draws that CI never
 runs.
 
-The clean CI run of commit 9acf9d0 took 17 min 29 s of wall time and 1.80 CPU-hours of user and
+The clean CI run of commit c2ba222 took 16 min 25 s of wall time and 1.69 CPU-hours of user and
 system time (`/usr/bin/time -v bash .ci/run`, 8 cores), against the aim of 30 minutes and 2
-CPU-hours; that of commit 5868ee6 had taken 21 min 11 s and 2.15 CPU-hours. The failure notes
+CPU-hours; that of commit 9acf9d0 took 17 min 29 s and 1.80 CPU-hours, and that of commit 5868ee6
+21 min 11 s and 2.15 CPU-hours. The failure notes
 (CI's CPU time after the at-rest rows) give what changed in between.
 
 ## Building and checking
