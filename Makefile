@@ -12,6 +12,7 @@ CROSSING_BENCHES := amp function startup loops psrr trim_low trim_high
 DRAWS_SEED := 1
 DRAWS_AMP := 200
 DRAWS_TRIM := 30
+DRAWS_BIAS := 40
 JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -85,7 +86,8 @@ crossings: netlists $(PYTHON)
 	done; done; exit $$status
 
 # draws that CI never runs (seed $(DRAWS_SEED), draws 10001 and up): the amplifier offset and its
-# at-rest share at tt and ss_cold, and the trimmed part at the three corners; a missed row is
+# at-rest share and the bias at rest at tt and ss_cold, and the trimmed part at the three
+# corners; a missed row is
 # recorded in doc/draws.rst with the run's wall and CPU time, and only a bench that gives no
 # figure stops the target
 draws: netlists layout $(PYTHON)
@@ -96,6 +98,12 @@ draws: netlists layout $(PYTHON)
 	    --out build/draws/amp_$$corner > build/draws/amp_$$corner.txt 2>&1; \
 	  ! grep "not measured\|SIGNOFF ERROR\|Traceback" build/draws/amp_$$corner.txt || exit 1; \
 	done
+	for corner in tt ss_cold; do \
+	  $(WITH_VENV) /usr/bin/time -f "%e %U %S" -o build/draws/bias_$$corner.time signoff sim benches/draws.toml \
+	    startup --corner $$corner --samples $(DRAWS_BIAS) --seed $(DRAWS_SEED) -j $(JOBS) \
+	    --out build/draws/bias_$$corner > build/draws/bias_$$corner.txt 2>&1; \
+	  ! grep "not measured\|SIGNOFF ERROR\|Traceback" build/draws/bias_$$corner.txt || exit 1; \
+	done
 	for corner in tt ss_cold ff_hot; do \
 	  $(WITH_VENV) /usr/bin/time -f "%e %U %S" -o build/draws/trim_$$corner.time signoff sim $(CONFIG) \
 	    trim --corner $$corner --samples $(DRAWS_TRIM) --seed $(DRAWS_SEED) -j $(JOBS) \
@@ -103,6 +111,7 @@ draws: netlists layout $(PYTHON)
 	  ! grep "not measured\|SIGNOFF ERROR\|Traceback" build/draws/trim_$$corner.txt || exit 1; \
 	done
 	$(PYTHON) benches/draws.py --amp build/draws/amp_tt build/draws/amp_ss_cold \
+	  --bias build/draws/bias_tt build/draws/bias_ss_cold \
 	  --trim build/draws/trim_tt build/draws/trim_ss_cold build/draws/trim_ff_hot \
 	  --seed $(DRAWS_SEED) --commit $$(git rev-parse --short HEAD) --out doc/draws.rst
 

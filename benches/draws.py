@@ -16,6 +16,9 @@ from benches.measure import MeasureError, read_table
 
 CONFIG = ROOT / "signoff" / "bandgap.toml"
 OFFSET_ROWS = {"offset_a1": "rest_offset_a1", "offset_a23": "rest_offset_a23"}
+# rows of benches/draws.toml: the bias at rest over draws, each against its row in CI
+BIAS_ROWS = {"kick_rest_draws": "kick_rest", "startup_rest_draws": "startup_rest",
+             "bias_margin_draws": "bias_margin"}
 TRIM_ROWS = {"drift": "trimmed.txt", "drift_insert_low": "trimmed_insert_low.txt",
              "drift_insert_high": "trimmed_insert_high.txt"}
 # one-sided 95% bound of a sigma estimated from n draws
@@ -134,6 +137,30 @@ def amplifier_section(folders, limit):
     return offsets, rest
 
 
+def bias_section(folders, limit):
+    """The bias's start-up currents at rest and its least margin over draws, each corner and
+    temperature: the largest current (least margin) and the mean plus (minus) 6 sigma."""
+    rows = []
+    for folder in folders:
+        figures = {}
+        for name, corner, temp, sample, _, value in read_values(Path(folder) / "spec" / "values.csv"):
+            if name in BIAS_ROWS and sample is not None:
+                figures.setdefault((name, corner, temp), []).append(value)
+        for (name, corner, temp), values in figures.items():
+            values = np.asarray(values)
+            mean, spread = float(values.mean()), float(values.std(ddof=1))
+            line = limit[BIAS_ROWS[name]]
+            if name == "bias_margin_draws":
+                worst, reach, held = float(values.min()), mean - 6 * spread, mean - 6 * spread > line
+            else:
+                worst, reach, held = float(values.max()), mean + 6 * spread, mean + 6 * spread < line
+            rows.append([name, corner, f"{temp:g}", len(values), f"{mean:.4g}", f"{spread:.3g}", f"{reach:.4g}",
+                         f"{worst:.4g}", f"{line:g}", "met" if held else "missed"])
+    if not rows:
+        raise MeasureError("no bias figures over draws in " + ", ".join(str(folder) for folder in folders))
+    return rows
+
+
 def trim_section(folders, limit):
     figures, parts = [], []
     for folder in folders:
@@ -163,7 +190,7 @@ def trim_section(folders, limit):
     return figures, parts
 
 
-def render(amplifier, trim, seed, commit, times):
+def render(amplifier, bias, trim, seed, commit, times):
     offsets, rest = amplifier
     figures, parts = trim
     lines = [
@@ -192,6 +219,17 @@ def render(amplifier, trim, seed, commit, times):
     ]
     lines += table(["Row", "Corner", "Temperature (C)", "Draws", "Mean (uV)", "Sigma (uV)",
                     "Mean + 6 sigma (uV)", "Largest (uV)", "Tenth of line (uV)", "State"], rest)
+    lines += [
+        "Bias at rest",
+        "------------",
+        "",
+        "The start-up kick into ve1 and the multiplier's start-up current at rest (nA), and the least",
+        "saturation margin of the bias devices (V), at the end of the start-up bench's record. The reach",
+        "is the mean plus 6 sigma of a current, or the mean less 6 sigma of the margin.",
+        "",
+    ]
+    lines += table(["Row", "Corner", "Temperature (C)", "Draws", "Mean", "Sigma", "Reach", "Worst", "Limit",
+                    "State"], bias)
     lines += [
         "Trimmed parts",
         "-------------",
@@ -225,6 +263,7 @@ def read_time(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the record of make draws")
     parser.add_argument("--amp", nargs="+", required=True, help="run folders of the amplifier benches")
+    parser.add_argument("--bias", nargs="+", required=True, help="run folders of the start-up bench")
     parser.add_argument("--trim", nargs="+", required=True, help="run folders of the trim bench")
     parser.add_argument("--seed", required=True)
     parser.add_argument("--commit", required=True)
@@ -233,11 +272,11 @@ def main(argv=None):
     try:
         limit = limits()
         times = []
-        for folder in arguments.amp + arguments.trim:
+        for folder in arguments.amp + arguments.bias + arguments.trim:
             wall, cpu = read_time(Path(folder).with_suffix(".time"))
             times.append([Path(folder).name, f"{wall:.0f}", f"{cpu:.0f}"])
-        text = render(amplifier_section(arguments.amp, limit), trim_section(arguments.trim, limit),
-                      arguments.seed, arguments.commit, times)
+        text = render(amplifier_section(arguments.amp, limit), bias_section(arguments.bias, limit),
+                      trim_section(arguments.trim, limit), arguments.seed, arguments.commit, times)
     except (MeasureError, KeyError) as error:
         print(f"draws: {error}", file=sys.stderr)
         return 1

@@ -122,16 +122,16 @@ def test_aids_of_the_amplifier_are_found():
 # printed values
 
 def test_read_values():
-    text = (CASES / "amp_rest_print.log").read_text()
+    text = (CASES / "amp_rest_print.txt").read_text()
     values = bench.read_values(text, ["offset_a1", "offset_a23", "@m.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]"])
     assert values == {"offset_a1": -1.108387735e-04, "offset_a23": 2.291087142e-04,
                       "@m.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]": -2.591220270e-05}
 
 
 @pytest.mark.parametrize("name, wanted, message", [
-    ("amp_rest_print_garbled.log", "offset_a23", "is not a number"),
-    ("amp_rest_print.log", "offset_a2", "printed 0 times"),
-    ("amp_rest_print.log", "@m.xa23.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]", "printed 0 times"),
+    ("amp_rest_print_garbled.txt", "offset_a23", "is not a number"),
+    ("amp_rest_print.txt", "offset_a2", "printed 0 times"),
+    ("amp_rest_print.txt", "@m.xa23.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]", "printed 0 times"),
 ])
 def test_read_values_rejects(name, wanted, message):
     with pytest.raises(BenchError, match=message):
@@ -139,7 +139,7 @@ def test_read_values_rejects(name, wanted, message):
 
 
 def test_read_values_rejects_a_repeat():
-    text = (CASES / "amp_rest_print.log").read_text()
+    text = (CASES / "amp_rest_print.txt").read_text()
     with pytest.raises(BenchError, match="printed 2 times"):
         bench.read_values(text + "offset_a1 = 1e-4\n", ["offset_a1"])
 

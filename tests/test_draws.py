@@ -155,7 +155,8 @@ def test_time_record(tmp_path):
 
 
 def test_main_fails_on_a_missing_run(tmp_path, capsys):
-    assert draws.main(["--amp", str(tmp_path / "amp_tt"), "--trim", str(tmp_path / "trim_tt"), "--seed", "3",
+    assert draws.main(["--amp", str(tmp_path / "amp_tt"), "--bias", str(tmp_path / "bias_tt"),
+                       "--trim", str(tmp_path / "trim_tt"), "--seed", "3",
                        "--commit", "abc", "--out", str(tmp_path / "draws.rst")]) == 1
     assert "amp_tt.time" in capsys.readouterr().err
     assert not (tmp_path / "draws.rst").exists()
@@ -164,3 +165,26 @@ def test_main_fails_on_a_missing_run(tmp_path, capsys):
 def test_limits_from_the_configuration():
     limit = draws.limits()
     assert limit["offset_a23"] == 0.35 and limit["drift"] == 35
+
+
+# bias section
+
+@pytest.mark.parametrize("kicks", [[0.001, 0.003, 0.002], [0.003, 0.002, 0.001]])
+def test_bias_reach_and_worst_in_both_orders(tmp_path, kicks):
+    margins = [0.06, 0.05, 0.07]
+    write_values(tmp_path, [("kick_rest_draws", f"tt temp=-40 sample {k + 1}", v) for k, v in enumerate(kicks)]
+                 + [("bias_margin_draws", f"tt temp=-40 sample {k + 1}", v) for k, v in enumerate(margins)])
+    rows = draws.bias_section([tmp_path], {"kick_rest": 2.0, "bias_margin": 0.0})
+    kick = next(row for row in rows if row[0] == "kick_rest_draws")
+    margin = next(row for row in rows if row[0] == "bias_margin_draws")
+    assert kick[3] == 3 and float(kick[4]) == pytest.approx(0.002)
+    assert float(kick[6]) == pytest.approx(0.002 + 6 * 0.001, rel=1e-3)
+    assert float(kick[7]) == pytest.approx(0.003) and kick[-1] == "met"
+    assert float(margin[6]) == pytest.approx(0.06 - 6 * 0.01, abs=1e-6)
+    assert float(margin[7]) == pytest.approx(0.05) and margin[-1] == "missed"
+
+
+def test_bias_section_needs_figures(tmp_path):
+    write_values(tmp_path, [("drift", "tt sample 1", 10.0)])
+    with pytest.raises(MeasureError, match="no bias figures"):
+        draws.bias_section([tmp_path], {"kick_rest": 2.0})
