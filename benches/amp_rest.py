@@ -3,7 +3,6 @@ import argparse
 import fnmatch
 import itertools
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import sweep as chain
 from benches.net_case import NetlistError, joined_lines
-from benches.trim import FAILED, BenchError, signoff_environment
+from benches.trim import BenchError, ngspice, signoff_environment
 
 TOP = ROOT / "spice" / "bandgap.spice"
 AMPLIFIER = "bandgap_amp"
@@ -224,15 +223,9 @@ class Bench:
             ".endc",
             ".end",
         ]) + "\n")
-        log = self.folder / f"rest_{variant}.log"
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                    cwd=self.folder)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or FAILED.search(text):
-            raise BenchError(f"{deck.name} failed, see {log}")
+        text = ngspice(deck)
         if OP_FALLBACK.search(text):
-            raise BenchError(f"{deck.name}: the operating point fell back to a transient, see {log}")
+            raise BenchError(f"{deck.name}: the operating point fell back to a transient, see {deck.with_suffix('.log')}")
         offsets = read_values(text, [f"offset_{size}" for size in self.sizes])
         offsets = {size: offsets[f"offset_{size}"] for size in self.sizes}
         for size, offset in offsets.items():

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 from benches import sweep as chain
 from benches.measure import (MeasureError, bow_drift_ppm, box_drift_ppm, log_slope_ppm, read_table,
                              vbe_exponent)
-from benches.trim import FAILED, SWEEP_POINTS, BenchError, alter_lines, code_lines, signoff_environment
+from benches.trim import SWEEP_POINTS, BenchError, alter_lines, code_lines, ngspice, signoff_environment
 from model import trim as procedure
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=42"
@@ -77,13 +76,7 @@ class Core:
             ".endc",
             ".end",
         ]) + "\n")
-        log = self.folder / f"{name}.log"
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
-                                    stderr=subprocess.STDOUT, cwd=self.folder)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or FAILED.search(text):
-            raise BenchError(f"{deck.name} failed, see {log}")
+        ngspice(deck)
 
     def run(self, name, variant, commands):
         self.simulate(name, name, commands + [f"write {name}_end.raw"], chain.analog(self.state, self.vdd),

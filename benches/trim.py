@@ -74,6 +74,21 @@ def alter_lines(slope, mag, vdd):
     return [f"alter v{net(port)} dc={level}" for port, level in levels.items()]
 
 
+def ngspice(deck):
+    """Runs a written deck in its folder and returns its log, which must report no error."""
+    log = deck.with_suffix(".log")
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    failure = FAILED.search(text)
+    if failure:
+        raise BenchError(f"{deck.name}: ngspice reported {failure.group(0).strip()!r}, see {log}")
+    return text
+
+
 def signoff_environment():
     """header, netlist, run folder, supply and label that signoff gives a command bench"""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -173,17 +188,7 @@ class Bench:
         return outside(vref, vbe) is not None
 
     def run_deck(self, name, title, commands, state, options):
-        deck = self.write_deck(name, title, commands, state, options)
-        log = self.folder / f"{name}.log"
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle,
-                                    stderr=subprocess.STDOUT, cwd=self.folder)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
-        failure = FAILED.search(text)
-        if failure:
-            raise BenchError(f"{deck.name}: ngspice reported {failure.group(0).strip()!r}, see {log}")
+        ngspice(self.write_deck(name, title, commands, state, options))
 
     def read(self, name, points):
         temps, vref, _, vbe = read_table(self.folder / f"{name}.txt", 4)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import sweep as chain
 from benches.measure import MeasureError
-from benches.trim import FAILED, TOP
+from benches.trim import TOP, BenchError, ngspice
 
 # net names of the bench, the top level and the leaf cells: xbg.xcore.ve0
 DEPTH = 2
@@ -38,13 +37,10 @@ def decks(deck, header, netlist, state=None):
 def simulate(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    failure = FAILED.search(text)
-    if result.returncode != 0 or failure:
-        raise MeasureError(f"{deck.name} failed, see {log}")
+    try:
+        ngspice(deck)
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
 
 
 def run(deck, folder, header, netlist, name="bench"):

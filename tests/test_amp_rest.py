@@ -263,7 +263,7 @@ def test_bench_copy_check(signoff, monkeypatch):
 
 
 @pytest.mark.parametrize("log, message", [
-    ("Error: unknown subckt bandgap_amp_cut\n", "rest_cut.sp failed"),
+    ("Error: unknown subckt bandgap_amp_cut\n", "rest_cut.sp: ngspice reported"),
     ("Note: Transient op started\nNote: Transient op finished successfully\n", "fell back to a transient"),
     ("offset_a1 = 5.99e-01\noffset_a23 = 1e-5\n", "servo lost the amplifier"),
     ("offset_a1 = 1e-5\n", "offset_a23: printed 0 times"),

@@ -58,7 +58,7 @@ def test_core_bench_fails_on_simulator(tmp_path, monkeypatch):
     script = tmp_path / "ngspice"
     script.write_text("#!/bin/sh\necho 'Error: unknown subckt bandgap_core'\n")
     script.chmod(0o755)
-    with pytest.raises(bench.BenchError, match="nominal.sp failed"):
+    with pytest.raises(bench.BenchError, match="nominal.sp: ngspice reported"):
         core.design_values(core.Core())
 
 

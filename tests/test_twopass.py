@@ -53,7 +53,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     script.write_text("#!/bin/sh\necho 'Error: unknown subckt bandgap'\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    with pytest.raises(MeasureError, match="operating_point.sp failed"):
+    with pytest.raises(MeasureError, match="operating_point.sp: ngspice reported"):
         loops.simulate(tmp_path, "operating_point", ["t", ".end"])
 
 
