@@ -6,9 +6,10 @@ A second review of the plan added two cases on the trim (TR1 and TR2), a review 
 first transistor run added DR10 to DR21, and a review after the core was drawn added DR22 to DR30,
 the last four from runs on mismatch draws and crossings that CI never runs. This table gives
 each failing case, its severity, the fix in the design, the test or run that covers it, and its
-state today. Runs are named by their ``signoff sim`` or ``signoff run`` command. The figures
-below are from the schematic unless a row names the extracted layout of bandgap_core, which is
-the only drawn cell.
+state today. Runs are named by their ``signoff sim`` or ``signoff run`` command. bandgap_core is
+the only drawn cell. Figures from a CI run named by its commit, from ``make draws`` and from the
+crossing runs simulate its extraction with the other cells as schematics; a figure from before the
+core was drawn says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +256,8 @@ the only drawn cell.
        last two solutions, so a sweep takes four decks; the trim bench's first state is solved at
        27 C; the decks whose analyses each solved an operating point run in two passes; and the
        function bench integrates with gear (failure notes, CI's CPU time after the at-rest rows).
-       The clean CI runs of commits 9acf9d0 and c2ba222 took 17 min 29 s and 1.80 CPU-hours,
-       and 16 min 25 s and 1.69 CPU-hours, met.
+       The clean CI runs of commits c2ba222 and 1a6a2fa took 16 min 25 s and 1.69 CPU-hours,
+       and 18 min 54 s and 1.87 CPU-hours, met.
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.

@@ -1575,8 +1575,9 @@ changes were made, each checked against the figures it replaced:
    40 s, and VREF at codes 32 reads the same to 10 uV at tt, ss_cold and ff_hot.
 
 The clean CI run of commit 9acf9d0 then took 17 min 29 s and 1.80 CPU-hours, with every row as
-in the run of commit 5868ee6 to the digits that the README gives, and that of commit c2ba222 16 min
-25 s and 1.69 CPU-hours with the same rows. The trim bench's 30 samples take
+in the run of commit 5868ee6 to the digits that the README gives, that of commit c2ba222 16 min
+25 s and 1.69 CPU-hours, and that of commit 1a6a2fa, with the bias runs of make draws sharing the
+machine at low priority, 18 min 54 s and 1.87 CPU-hours, both with the same rows. The trim bench's 30 samples take
 about 2,600 s of it, the core bench 670 s, the start-up and enable benches 1,040 s and the
 amp_rest bench 590 s (run folders of that run).
 

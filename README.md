@@ -47,7 +47,7 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 ## Results
 
 "CI" below is the `signoff run signoff/bandgap.toml` of `.ci/run` on a clean clone of commit
-c2ba222, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
+1a6a2fa, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
 pending list. The clean run of commit 5868ee6, the same circuit before four benches were moved
 to two passes, gave the same rows to the digits shown. Every bench simulates the extracted
 bandgap_core with the other cells as schematics. "Draws" is `make draws` on commit 5868ee6
@@ -93,10 +93,11 @@ open is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give t
 `doc/crossings.rst` the runs at the crossings and `doc/draws.rst` the runs on draws that CI never
 runs.
 
-The clean CI run of commit c2ba222 took 16 min 25 s of wall time and 1.69 CPU-hours of user and
+The clean CI run of commit 1a6a2fa took 18 min 54 s of wall time and 1.87 CPU-hours of user and
 system time (`/usr/bin/time -v bash .ci/run`, 8 cores), against the aim of 30 minutes and 2
-CPU-hours; that of commit 9acf9d0 took 17 min 29 s and 1.80 CPU-hours, and that of commit 5868ee6
-21 min 11 s and 2.15 CPU-hours. The failure notes
+CPU-hours, while the bias runs of `make draws` shared the machine at low priority; that of commit c2ba222,
+alone on the machine, took 16 min 25 s and 1.69 CPU-hours, and that of commit 5868ee6 21 min 11 s
+and 2.15 CPU-hours. The failure notes
 (CI's CPU time after the at-rest rows) give what changed in between.
 
 ## Building and checking
@@ -107,7 +108,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails is on the pen
 
     make typical    # the whole macro at typical, bench by bench, printing each row
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
-    make draws      # 200 amplifier draws and 30 trimmed parts per corner that CI never runs, into doc/draws.rst
+    make draws      # draws that CI never runs (amplifier, bias at rest, trimmed parts), into doc/draws.rst
     make layout     # bandgap_core drawn by Magic into build/layout
     make plot       # doc/bandgap_core.png from that layout, with KLayout's Python module
     make test       # unit tests, then signoff run on the core's layout, the crossings and the macro
@@ -119,7 +120,7 @@ from the xschem schematics first. `.ci/run` installs what is missing and calls `
 |---|---|
 | xschem/ | the five leaf schematics; `trim_string.py` writes the two trim cells |
 | spice/ | the hand-written top level, wiring only |
-| benches/ | ngspice decks, the command benches (trim, core, amp_rest, loops), the two-pass runner of the decks whose analyses each solve an operating point, the sweep chains, the measurement code and the record of `make draws`; `crossings.toml` adds the crossing corners |
+| benches/ | ngspice decks, the command benches (trim, core, amp_rest, loops), the two-pass runner of the decks whose analyses each solve an operating point, the sweep chains, the measurement code and the record of `make draws`; `crossings.toml` adds the crossing corners and `draws.toml` the bias's rows over draws for `make draws` |
 | model/ | the trim procedure and its design values, fitted at typical by `fit_trim.py` |
 | layout/ | the Magic script that draws bandgap_core and the script of its picture |
 | signoff/ | the configurations of the macro, of its crossings and of the drawn core, the locked limits and the pending list |
