@@ -340,7 +340,9 @@ core was drawn says schematic.
        1.33 mV on one A2-sized draw and 0.50 and 0.13 mV on two A1-sized draws of 100 at tt,
        -40 C (seed 5), and about 1 uV on the others. Without it the largest at-rest offset is
        82 nV over the 200 draws of ``make draws`` against 20 and 35 uV; the kick carries at most
-       2.3 pA and the start-up 12 pA at rest (CI run of commit 5868ee6).
+       2.3 pA and the start-up 12 pA at rest (CI run of commit 5868ee6), and at most 1.9 and 7.9 pA
+       over 40 draws at tt and 1.1 and 4.4 pA over 40 at ss_cold, where five late start-ups at -40 C
+       were read from their logs (failure notes, the bias at rest over draws).
    * - DR28
      - minor
      - The procedure gives the whole VREF residue at 27 C to I2, whose value-to-slope ratio is about

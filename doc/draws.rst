@@ -1,7 +1,7 @@
 Draws beyond CI
 ===============
 
-This file is written by ``make draws`` (``benches/draws.py``) from the runs of commit 5868ee6,
+This file is written by ``make draws`` (``benches/draws.py``) from the runs of commit 5868ee6 (amplifier, trimmed parts) and a8e0819 (bias at rest), which share one circuit,
 with mismatch seed 1, whose draws CI never runs. Every figure is a simulation of the
 extracted bandgap_core with the other cells as schematics.
 
@@ -258,6 +258,87 @@ the offset line.
      - 35
      - met
 
+Bias at rest
+------------
+
+The start-up kick into ve1 and the multiplier's start-up current at rest (nA), and the least
+saturation margin of the bias devices (V), at the end of the start-up bench's record. The reach
+is the mean plus 6 sigma of a current, or the mean less 6 sigma of the margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Temperature (C)
+     - Draws
+     - Mean
+     - Sigma
+     - Reach
+     - Worst
+     - Limit
+     - State
+   * - kick_rest_draws
+     - tt
+     - -40
+     - 40
+     - 6.786e-12
+     - 2.2e-12
+     - 1.998e-11
+     - 1.222e-11
+     - 2
+     - met
+   * - kick_rest_draws
+     - tt
+     - 125
+     - 40
+     - 0.001313
+     - 0.000245
+     - 0.002781
+     - 0.001875
+     - 2
+     - met
+   * - startup_rest_draws
+     - tt
+     - -40
+     - 40
+     - 6.236e-08
+     - 1.08e-08
+     - 1.274e-07
+     - 8.135e-08
+     - 5
+     - met
+   * - startup_rest_draws
+     - tt
+     - 125
+     - 40
+     - 0.00672
+     - 0.000694
+     - 0.01088
+     - 0.007902
+     - 5
+     - met
+   * - bias_margin_draws
+     - tt
+     - -40
+     - 40
+     - 0.05387
+     - 0.00259
+     - 0.03832
+     - 0.0494
+     - 0
+     - met
+   * - bias_margin_draws
+     - tt
+     - 125
+     - 40
+     - 0.06699
+     - 0.00231
+     - 0.05316
+     - 0.06282
+     - 0
+     - met
+
 Trimmed parts
 -------------
 
@@ -365,6 +446,12 @@ Run time
    * - amp_ss_cold
      - 488
      - 2732
+   * - bias_tt
+     - 2383
+     - 5597
+   * - bias_ss_cold
+     - 2352
+     - 5459
    * - trim_tt
      - 461
      - 2525

@@ -1603,3 +1603,41 @@ sigma for it is too small for this draw. It is not mended here. The remedies are
 Q1 and Q2 (the array is drawn as an 8 x 8 square), the model's error budget, which states the pnp
 share from the kit's coefficients (design review DR28), and the second insertion at 125 C that the
 specification plans for later work.
+
+The bias at rest over draws, and start-ups past the record
+----------------------------------------------------------
+
+``make draws`` runs rows kick_rest, startup_rest and bias_margin over 40 draws at tt and ss_cold,
+at -40 and 125 C (``benches/draws.toml``, ``signoff sim benches/draws.toml startup --corner C
+--samples 40 --seed 1``, commit a8e0819, extracted core). At tt every draw gave its figures, and
+``doc/draws.rst`` gives them: the kick carries at most 1.9 pA and the multiplier's start-up 7.9 pA
+at rest, and the least bias margin is 49 mV. At ss_cold, -40 C five draws (10018, 10019, 10028,
+10030 and 10038) settled too late for the 300 us record of the start-up bench, whose settling
+script then fails, so signoff kept no figure of that run and ``doc/draws.rst`` has no ss_cold
+rows. The figures that each run printed were read from its log (``run.log`` in the run folders)
+for all 80 runs at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold, 40 draws
+     - -40 C: mean, sigma, worst
+     - 125 C: mean, sigma, worst
+     - Mean and 6 sigma against the limit
+   * - kick into ve1 at rest (pA)
+     - 3e-9, 1e-9, 6e-9
+     - 0.79, 0.15, 1.13
+     - 1.7 pA against 2 nA
+   * - multiplier start-up at rest (pA)
+     - 2.3e-5, 4e-6, 3.0e-5
+     - 3.7, 0.39, 4.4
+     - 6.0 pA against 5 nA
+   * - least bias margin (mV)
+     - 56.5, 2.6, 52.1
+     - 70.3, 2.2, 66.2
+     - 41 mV against 0
+
+No start-up or aid conducts at rest in any of the 160 draws. The five late start-ups at ss_cold,
+-40 C settled in up to about 280 us, against 244.3 us on CI's nominal draw, so the start-up
+bench's record leaves no margin for settling over draws there; row settle is on the pending list,
+and the settling redesign is expected to bring it far inside the record.

@@ -50,8 +50,9 @@ cells as schematics. Several rows of the specification are not met yet; each sta
 1a6a2fa, with an empty HOME, which ended SIGNOFF OPEN (exit 0): every row that fails is on the
 pending list. The clean run of commit 5868ee6, the same circuit before four benches were moved
 to two passes, gave the same rows to the digits shown. Every bench simulates the extracted
-bandgap_core with the other cells as schematics. "Draws" is `make draws` on commit 5868ee6
-(`doc/draws.rst`), with mismatch draws that CI never runs.
+bandgap_core with the other cells as schematics. "Draws" is `make draws` on commit 5868ee6,
+and its bias runs on commit a8e0819, the same circuit (`doc/draws.rst`, and the failure notes for
+the bias at ss_cold), with mismatch draws that CI never runs.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
