@@ -84,8 +84,9 @@ core was drawn says schematic.
        charging the Miller capacitors through the 25 nA tails; a slew boost inside the amplifier
        is still needed.
      - rows settle and settle_enable, ``startup`` and ``enable`` benches (EN low for 10 us, then the
-       measured edge). State: not met, 166.2 us and 72.4 us at worst (ss_cold, -40 C); listed as
-       pending, with the three attempts in the failure notes.
+       measured edge). State: not met, 244.3 and 111.9 us at worst (ss_cold, -40 C, CI run of
+       commit 1a6a2fa); pending, with the attempts in the failure notes. The 10 us pulse is the
+       short case: an enable after a long disable settles several times more slowly.
    * - DR6
      - serious
      - The pfet input pair, conducting in the working common mode range, makes the offset move

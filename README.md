@@ -68,8 +68,8 @@ the bias at ss_cold), with mismatch draws that CI never runs.
 | psrr at 1 kHz, 10 pF | at least 45 dB | 55.3 dB | ss_cold | CI | met |
 | psrr at the crossings | at least 45 dB | 54.3 dB | ss, 1.62 V, -40 C, low R and C | crossing configuration | met |
 | idd | at most 70 uA | 42.6 uA | tt | CI | met |
-| settle, after a 10 us ramp | at most 50 us | 153.2 to 244.3 us | ss_cold, -40 C | CI | pending |
-| settle_enable, after EN | at most 50 us | 65.5 to 111.9 us | ss_cold, -40 C | CI | pending |
+| settle, after a 10 us ramp with EN tied to VDD | at most 50 us | 153.2 to 244.3 us | ss_cold, -40 C | CI | pending |
+| settle_enable, after EN returns from a 10 us low pulse | at most 50 us | 65.5 to 111.9 us | ss_cold, -40 C | CI | pending |
 | pm_ptat, pm_ctat1, pm_ctat2 | at least 50 deg | 59.07 deg (PTAT) | ff_hot, -40 C | CI | met |
 | pm_ctat2 at the slow cold crossing with low R and C | at least 50 deg | 62.5 deg | ss_cold_low_rc | crossing configuration | met |
 | noise, 10 Hz to 100 kHz, estimate from .noise | printed | 375 to 400 uV rms | all corners | CI | stretch |
@@ -85,6 +85,9 @@ the bias at ss_cold), with mismatch draws that CI never runs.
 | headroom, r2_drive at code 0 | at most 0.91 V | 0.848 V | ss_cold, -40 C | CI | met |
 | core_dvbe, core alone | 71.1 to 74.1 mV | 72.56 to 72.66 mV | all corners | `signoff run signoff/bandgap_core.toml` | met |
 | model_agreement | at most 1 mV | no model yet | | | pending |
+
+Raising EN after a long disable, or after a power-up with EN low, settles several times more
+slowly and fails row settle_enable, and VREF rises well above 0.6 V before it settles.
 
 The crossing configuration (`signoff run signoff/bandgap_crossing.toml`) holds the crossings of
 the supply, temperature and process ranges where a row once missed: supply rejection at ff, 1.98 V,
