@@ -257,10 +257,9 @@ core was drawn says schematic.
        last two solutions, so a sweep takes four decks; the trim bench's first state is solved at
        27 C; the decks whose analyses each solved an operating point run in two passes; and the
        function bench integrates with gear (failure notes, CI's CPU time after the at-rest rows).
-       The clean CI runs of commits c2ba222 and 1a6a2fa took 16 min 25 s and 1.69 CPU-hours,
-       and 18 min 54 s and 1.87 CPU-hours; the same circuit and benches later took 46 min 9 s
-       and 5.23 CPU-hours (commit 35109f3) and 23 min 3 s and 2.40 CPU-hours (commit 2f64d08),
-       so run_time is open on the pending list.
+       The clean CI run of commit baa05e4 took 24 min 11 s and 2.47 CPU-hours, over the aim of
+       2 CPU-hours, so run_time is open on the pending list (failure notes, CI's CPU time after
+       the at-rest rows, for the earlier runs).
    * - DR20
      - minor
      - The narrow slope tree is about 1 Mohm at ss_cold, against a 100 kohm rule.

@@ -1581,6 +1581,12 @@ machine at low priority, 18 min 54 s and 1.87 CPU-hours, both with the same rows
 about 2,600 s of it, the core bench 670 s, the start-up and enable benches 1,040 s and the
 amp_rest bench 590 s (run folders of that run).
 
+The same circuit and benches, with only documents changed, later took 46 min 9 s and 5.23
+CPU-hours (commit 35109f3, on a machine where the loops bench at ss_cold alone took 210 s of CPU
+time against the 83 s above), 23 min 3 s and 2.40 CPU-hours (commit 2f64d08) and 24 min 11 s and
+2.47 CPU-hours (commit baa05e4), with the same rows, so run_time is open again. No further change
+to the benches was tried for it.
+
 A trimmed part over the drift limit in make draws
 -------------------------------------------------
 

@@ -97,15 +97,11 @@ open is `signoff/pending`; `doc/design_review.rst` and `doc/failures.rst` give t
 `doc/crossings.rst` the runs at the crossings and `doc/draws.rst` the runs on draws that CI never
 runs.
 
-The last clean CI run, of commit 2f64d08 (the circuit and benches of commit 1a6a2fa, documents
-changed), took 23 min 3 s of wall time and 2.40 CPU-hours of user and system time
+The clean CI run of commit baa05e4 (the circuit and benches of commit 1a6a2fa, documents
+changed) took 24 min 11 s of wall time and 2.47 CPU-hours of user and system time
 (`/usr/bin/time -v bash .ci/run`, 8 cores), within the aim of 30 minutes but over that of 2
-CPU-hours, so run_time stands on the pending list. Runs of the same circuit and benches, with the
-same rows, have taken from 18 min 54 s and 1.87 CPU-hours (commit 1a6a2fa) to 46 min 9 s and 5.23
-CPU-hours (commit 35109f3, on a machine where the loops bench at ss_cold alone took 210 s of CPU
-time against the 83 s that the failure notes give). The run of commit c2ba222 took 16 min 25 s and
-1.69 CPU-hours, and that of commit 5868ee6 21 min 11 s and 2.15 CPU-hours; the failure notes
-(CI's CPU time after the at-rest rows) give what changed in between.
+CPU-hours, so run_time stands on the pending list. The failure notes (CI's CPU time after the
+at-rest rows) give the earlier runs and what changed between them.
 
 ## Building and checking
 
